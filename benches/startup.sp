@@ -4,10 +4,11 @@
 .param w0={2*3.141592653589793*f0} tper={1/f0}
 .param r1={w0*l1/q1} r2={w0*l2/q2} c1={1/(w0*w0*l1)} c2={1/(w0*w0*l2)}
 
-* Starting drive from the link equations. The rectifier is taken as the resistance rl pce / (2 vcr^2)
-* across the secondary, with a PCE of 0.85 and a VCR of 0.87, reflected into the primary through
-* the mutual reactance.
-.param req={0.85*rl/(2*0.87*0.87)} x2={w0*l2} xm={w0*kc*sqrt(l1*l2)} z2={r2+x2*x2/req}
+* Starting point from the link equations. VREC is taken as VIN,pk less 0.35 V of PMOS and switch
+* drop, and the rectifier as the resistance rl pce / (2 vcr^2) across the secondary with a PCE of
+* 0.85, reflected into the primary through the mutual reactance.
+.param vstart={vdd-0.35} vcr0={vstart/vdd}
+.param req={0.85*rl/(2*vcr0*vcr0)} x2={w0*l2} xm={w0*kc*sqrt(l1*l2)} z2={r2+x2*x2/req}
 .param a0={vdd*(rs+r1+xm*xm/z2)*z2/(xm*x2)}
 
 * CL as one square cap_cmim of 1.5 fF/um2 and 40 aF/um of edge at typical
@@ -15,7 +16,7 @@
 
 * While the coils ring up, a bench clamp holds CL at the expected VREC, so that the link settles
 * into nearly its final load. It lets go after nclamp cycles.
-.param vstart={0.87*vdd} nclamp=12
+.param nclamp=12
 .param tmax=0.1n tstop={22*tper} tlimit=20u
 
 * primary
@@ -64,18 +65,16 @@ let goal = @vtarget[dc]
 let trim_at = 12*cycle
 stop when time > $&trim_at
 run
-let trims = 0
-while trims < 2
+foreach next 15 0
   let tb = trim_at
-  let ta = tb - cycle
+  let ta = tb - 2*cycle
   let magnitude = abs(v(ac1) - v(ac2))
   meas tran last_peak max magnitude from=$&ta to=$&tb
   let drive_next = @vamplitude[dc]*goal/last_peak
   alter vamplitude dc = $&drive_next
   delete all
-  let trims = trims + 1
-  let trim_at = 16*cycle
-  if trims < 2
+  let trim_at = $next*cycle
+  if trim_at > 0
     stop when time > $&trim_at
   end
   resume

@@ -1,5 +1,5 @@
-* Connectivity of the rectifier and its subcells for the sizes of design/rectifier.sizes.toml
-* as first written. The xschem netlist and the layout are checked against this topology.
+* Connectivity of the rectifier and its subcells, with the sizes of design/rectifier.sizes.toml.
+* The xschem netlist is checked against this topology.
 
 .subckt rect_bias vcmp pb vss
 XMP1 pb pb vcmp vcmp sg13_hv_pmos w=2u l=2u ng=1
@@ -22,9 +22,9 @@ XMS6 s3 vss vcmp vcmp sg13_hv_pmos w=0.3u l=10u ng=1
 
 .subckt rect_cmp in vcmp pb gate vss
 XMP1 nr pb vcmp vcmp sg13_hv_pmos w=1u l=2u ng=1
-XMP2 out pb vcmp vcmp sg13_hv_pmos w=4u l=2u ng=4
-XMN1 nr nr vss vss sg13_hv_nmos w=2u l=1u ng=1
-XMN2 out nr in vss sg13_hv_nmos w=2u l=1u ng=1
+XMP2 out pb vcmp vcmp sg13_hv_pmos w=6u l=2u ng=6
+XMN1 nr nr vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMN2 out nr in vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.6u l=0.45u ng=1
 XMN3 o1 out vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMP4 o2 o1 vcmp vcmp sg13_hv_pmos w=2u l=0.45u ng=1
@@ -34,8 +34,8 @@ XMN5 gate o2 vss vss sg13_hv_nmos w=5u l=0.45u ng=1
 .ends
 
 .subckt rectifier ac1 ac2 vrec vcmp vss
-XMP1 ac1 ac2 vrec vrec sg13_hv_pmos w=80u l=0.45u ng=16
-XMP2 ac2 ac1 vrec vrec sg13_hv_pmos w=80u l=0.45u ng=16
+XMP1 ac1 ac2 vrec vrec sg13_hv_pmos w=120u l=0.45u ng=24
+XMP2 ac2 ac1 vrec vrec sg13_hv_pmos w=120u l=0.45u ng=24
 XMN1 ac1 gn1 vss vss sg13_hv_nmos w=50u l=0.5u ng=10
 XMN2 ac2 gn2 vss vss sg13_hv_nmos w=50u l=0.5u ng=10
 XMH1 gn1 ac1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1
