@@ -1,0 +1,50 @@
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from ottsize import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/rectifier.limits.toml"
+DECK = ROOT / "benches/startup.sp"
+LIMIT_US = 20
+
+# Cold-start cases of the startup bench at typ_85 and 3.0 V on schematic stand-ins. Each run takes
+# about a minute on one thread, so the three run side by side.
+CASES = {
+    "reference": ("tests/cases/rectifier.reference.spice", True),
+    "no_startup": ("tests/cases/no_startup_rectifier.spice", False),
+    "passive": ("tests/cases/passive_rectifier.spice", False),
+}
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("startup")
+
+    def one(name):
+        cells, _ = CASES[name]
+        return name, spice.run(DECK, ROOT / cells, LIMITS, "typ_85", 3.0, folder / name)
+
+    with ThreadPoolExecutor(len(CASES)) as pool:
+        return dict(pool.map(one, CASES))
+
+
+@pytest.mark.parametrize("name", CASES)
+def test_startup_row(results, name):
+    figures = results[name]
+    passes = CASES[name][1]
+    assert (figures["t90_us"] <= LIMIT_US) == passes
+    assert (figures["settled"] == 1) == passes
+
+
+def test_failing_value_is_past_the_limit(results):
+    assert results["no_startup"]["t90_us"] > LIMIT_US
+    assert results["no_startup"]["t_end_us"] == pytest.approx(LIMIT_US, rel=0.01)
+
+
+def test_active_level_comes_from_the_loop_phase(results):
+    # the bias of the no_startup copy runs from the loop phase's initial VREC, so its active level
+    # matches the reference block's while its cold start never gets there
+    assert results["no_startup"]["vrec_active"] == pytest.approx(results["reference"]["vrec_active"], rel=0.03)
