@@ -709,15 +709,18 @@ def draw_resistor(cell, rules, geometry, bars, ends, x0, y_pins):
 # the subcells
 
 def pair_units(sizes):
-    """The input pair of rect_cmp as units of one size in a row, interleaved A B B A with a dummy at each end.
-    An odd finger count is split in halves where the halves stay in the model's width range."""
-    finger, l, ng = fingers(sizes, "rect_cmp", "XMN1")
-    count, unit = ng, finger
-    if ng % 2 and finger / 2 >= sizes_file.FINGER_WIDTH[0] - 1e-9 and nm(finger / 2) * 2 == nm(finger):
-        count, unit = 2 * ng, finger / 2
-    order = []
-    for k in range(count):
-        order += ["XMN1", "XMN2"] if k % 2 == 0 else ["XMN2", "XMN1"]
+    """The input pair of rect_cmp as units of one size in a row, with the input device XMN2 in the middle
+    and the diode XMN1 split evenly on both sides, so that both share one centroid, and a dummy at each end.
+    The fingers are split in halves where an end would otherwise take an odd share and the halves stay in
+    the model's width range."""
+    finger, l, ng_input = fingers(sizes, "rect_cmp", "XMN2")
+    diode_finger, diode_l, ng_diode = fingers(sizes, "rect_cmp", "XMN1")
+    if nm(diode_finger) != nm(finger) or nm(diode_l) != nm(l):
+        raise LayoutError("rect_cmp: the diode XMN1 and the input XMN2 must share finger width and length")
+    unit, diode_count, input_count = finger, ng_diode, ng_input
+    if ng_diode % 2 and finger / 2 >= sizes_file.FINGER_WIDTH[0] - 1e-9 and nm(finger / 2) * 2 == nm(finger):
+        unit, diode_count, input_count = finger / 2, 2 * ng_diode, 2 * ng_input
+    order = ["XMN1"] * (diode_count // 2) + ["XMN2"] * input_count + ["XMN1"] * (diode_count - diode_count // 2)
     nets = {"XMN1": ("nr", "nr", "vss"), "XMN2": ("out", "nr", "in")}
     units, seen = [], defaultdict(int)
     for name in ["XDUM1", *order, "XDUM2"]:
@@ -737,7 +740,7 @@ def cmp_rows(sizes):
         units.append(Mos.transistor(name, "sg13_hv_nmos", *fingers(sizes, "rect_cmp", name), drain, gate, "vss"))
     n_row = Row("n", units)
 
-    # the output mirror is offset_ratio unit fingers beside the reference; LVS merges them
+    # the output mirror is mirror_units unit fingers beside the reference; LVS merges them
     p_units = []
     for name, (drain, gate) in {"XMP1": ("nr", "pb"), "XMP2": ("out", "pb"), "XMP3": ("o1", "out"),
                                 "XMP4": ("o2", "o1"), "XMP5": ("gate", "o2")}.items():

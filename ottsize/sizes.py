@@ -15,7 +15,7 @@ INSTANCES = {
     },
     "rect_cmp": {
         "mirror": ["XMP1"],
-        "input": ["XMN1", "XMN2"],
+        "input": ["XMN2"],
         "inverter1_p": ["XMP3"],
         "inverter1_n": ["XMN3"],
         "inverter2_p": ["XMP4"],
@@ -135,10 +135,14 @@ class Sizes:
                 _, device, w, l, ng = self._mos(cell, key)
                 devices += [Device(cell, name, device, w, l, ng) for name in names]
 
-        ratio = self._number("rect_cmp", self.data.get("rect_cmp", {}), "offset_ratio", int)
-        self.offset_ratio = ratio
-        _, device, w, l, ng = self._mos("rect_cmp", "mirror", ratio)
+        comparator = self.data.get("rect_cmp", {})
+        self.mirror_units = self._number("rect_cmp", comparator, "mirror_units", int)
+        self.diode_units = self._number("rect_cmp", comparator, "diode_units", int)
+        self.offset_ratio = self.mirror_units * self.diode_units
+        _, device, w, l, ng = self._mos("rect_cmp", "mirror", self.mirror_units)
         devices.append(Device("rect_cmp", "XMP2", device, w, l, ng))
+        _, device, w, l, ng = self._mos("rect_cmp", "input", self.diode_units)
+        devices.append(Device("rect_cmp", "XMN1", device, w, l, ng))
 
         entry, device, w, l, ng = self._mos("rect_bias", "startup_pullup")
         stack = self._number("rect_bias.startup_pullup", entry, "stack", int)

@@ -20,12 +20,16 @@ def test_committed_file_reads():
     assert len(loaded.cell("rect_bias")) == 6 + 4 + 2 + 2 + 2
 
 
-def test_offset_ratio_sets_output_mirror():
+def test_units_set_mirror_and_diode():
     loaded = sizes.load(SIZES)
     unit = loaded.device("rect_cmp", "XMP1")
     output = loaded.device("rect_cmp", "XMP2")
-    assert output.w == pytest.approx(unit.w * loaded.offset_ratio)
-    assert output.ng == unit.ng * loaded.offset_ratio
+    assert output.w == pytest.approx(unit.w * loaded.mirror_units)
+    assert output.ng == unit.ng * loaded.mirror_units
+    diode = loaded.device("rect_cmp", "XMN1")
+    input = loaded.device("rect_cmp", "XMN2")
+    assert diode.w == pytest.approx(input.w * loaded.diode_units)
+    assert loaded.offset_ratio == loaded.mirror_units * loaded.diode_units
 
 
 def test_missing_file(tmp_path):

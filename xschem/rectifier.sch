@@ -68,8 +68,8 @@ N 320 300 480 300 {}
 N 480 300 760 300 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -180 -360 0 1 {name=MP1 l=0.45u w=120u ng=24 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 180 -360 0 0 {name=MP2 l=0.45u w=120u ng=24 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -220 100 0 0 {name=MN1 l=0.5u w=50u ng=10 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 100 0 1 {name=MN2 l=0.5u w=50u ng=10 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -220 100 0 0 {name=MN1 l=0.5u w=40u ng=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 100 0 1 {name=MN2 l=0.5u w=40u ng=8 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -340 200 0 0 {name=MH1 l=0.5u w=1u ng=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 200 0 1 {name=MH2 l=0.5u w=1u ng=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -360 0 0 {name=l1 sig_type=std_logic lab=vrec}

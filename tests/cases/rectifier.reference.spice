@@ -21,12 +21,12 @@ XMS6 s3 vss vcmp vcmp sg13_hv_pmos w=0.3u l=10u ng=1
 .ends
 
 .subckt rect_cmp in vcmp pb gate vss
-XMP1 nr pb vcmp vcmp sg13_hv_pmos w=1u l=2u ng=1
-XMP2 out pb vcmp vcmp sg13_hv_pmos w=6u l=2u ng=6
-XMN1 nr nr vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMP1 nr pb vcmp vcmp sg13_hv_pmos w=1u l=1u ng=1
+XMP2 out pb vcmp vcmp sg13_hv_pmos w=2u l=1u ng=2
+XMN1 nr nr vss vss sg13_hv_nmos w=3u l=0.5u ng=3
 XMN2 out nr in vss sg13_hv_nmos w=1u l=0.5u ng=1
-XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.6u l=0.45u ng=1
-XMN3 o1 out vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMN3 o1 out vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMP4 o2 o1 vcmp vcmp sg13_hv_pmos w=2u l=0.45u ng=1
 XMN4 o2 o1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMP5 gate o2 vcmp vcmp sg13_hv_pmos w=10u l=0.45u ng=2
@@ -36,8 +36,8 @@ XMN5 gate o2 vss vss sg13_hv_nmos w=5u l=0.45u ng=1
 .subckt rectifier ac1 ac2 vrec vcmp vss
 XMP1 ac1 ac2 vrec vrec sg13_hv_pmos w=120u l=0.45u ng=24
 XMP2 ac2 ac1 vrec vrec sg13_hv_pmos w=120u l=0.45u ng=24
-XMN1 ac1 gn1 vss vss sg13_hv_nmos w=50u l=0.5u ng=10
-XMN2 ac2 gn2 vss vss sg13_hv_nmos w=50u l=0.5u ng=10
+XMN1 ac1 gn1 vss vss sg13_hv_nmos w=40u l=0.5u ng=8
+XMN2 ac2 gn2 vss vss sg13_hv_nmos w=40u l=0.5u ng=8
 XMH1 gn1 ac1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMH2 gn2 ac2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XC1 ac1 vcmp pb gn1 vss rect_cmp

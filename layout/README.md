@@ -12,10 +12,10 @@ Below the switch block, one row holds XMH1, XC1, XB, XC2 and XMH2, and a channel
 
 | Cell | Rows, bottom to top | Beside the rows |
 |---|---|---|
-| rect_cmp | NMOS: dummy, input pair A B B A, dummy, XMN3, XMN4, XMN5; PMOS: XMP1, XMP2, XMP3, XMP4, XMP5 | |
+| rect_cmp | NMOS: dummy, diode XMN1 and input XMN2 as A A A B B A A A, dummy, XMN3, XMN4, XMN5; PMOS: XMP1, XMP2, XMP3, XMP4, XMP5 | |
 | rect_bias | NMOS: XMN1, XMN2, XMS1, XMS2; PMOS: XMP1, XMP2, the start-up stack | the rppd bars |
 
-Each row of a subcell lies in one tap ring, the PMOS row in one n-well. The input pair is cut into units of one size: an odd finger count is split in halves where the halves stay at least 0.3 um wide, so that XMN1 and XMN2 sit A B B A. The dummies at both ends have drain, gate, source and body on vss, and LVS drops them. The output mirror XMP2 is offset_ratio unit fingers of one kit cell beside XMP1. The start-up stack is one diffusion with one finger for each of its devices. The resistor is `segments` straight rppd bars with `bar 0`, joined head to head on metal1.
+Each row of a subcell lies in one tap ring, the PMOS row in one n-well. The input pair is cut into units of one size: the input device XMN2 sits in the middle and the diode XMN1, which is diode_units times as wide, is split evenly on both sides, so that both share one centroid. Fingers are split in halves where an end would otherwise take an odd share and the halves stay at least 0.3 um wide. The dummies at both ends have drain, gate, source and body on vss, and LVS drops them. The output mirror XMP2 is mirror_units unit fingers of one kit cell beside XMP1. The start-up stack is one diffusion with one finger for each of its devices. The resistor is `segments` straight rppd bars with `bar 0`, joined head to head on metal1.
 
 ## Building
 
