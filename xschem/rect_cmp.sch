@@ -75,8 +75,8 @@ N 420 120 620 120 {}
 N 620 120 820 120 {}
 N 820 120 900 120 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -220 0 1 {name=MP1 l=1u w=1u ng=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -220 0 0 {name=MP2 l=1u w=2u ng=2 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -20 0 1 {name=MN1 l=0.5u w=3u ng=3 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -220 0 0 {name=MP2 l=1u w=6u ng=6 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -20 0 1 {name=MN1 l=0.5u w=1u ng=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -20 0 0 {name=MN2 l=0.5u w=1u ng=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -220 0 0 {name=MP3 l=0.45u w=0.3u ng=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -20 0 0 {name=MN3 l=0.45u w=1u ng=1 model=sg13_hv_nmos spiceprefix=X}

@@ -22,8 +22,8 @@ XMS6 s3 vss vcmp vcmp sg13_hv_pmos w=0.3u l=10u ng=1
 
 .subckt rect_cmp in vcmp pb gate vss
 XMP1 nr pb vcmp vcmp sg13_hv_pmos w=1u l=1u ng=1
-XMP2 out pb vcmp vcmp sg13_hv_pmos w=2u l=1u ng=2
-XMN1 nr nr vss vss sg13_hv_nmos w=3u l=0.5u ng=3
+XMP2 out pb vcmp vcmp sg13_hv_pmos w=6u l=1u ng=6
+XMN1 nr nr vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMN2 out nr in vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMN3 o1 out vss vss sg13_hv_nmos w=1u l=0.45u ng=1
