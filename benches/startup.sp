@@ -53,6 +53,9 @@ vstep step 0 {tmax}
 vlimit limit 0 {tlimit}
 
 .ic v(vrec)={vstart} v(out)={vstart}
+* Gear integration, because trapezoidal ringing in the meter currents adds to the reverse charge.
+* The step study of doc/budget.md chose it with the 0.25 ns step.
+.options method=gear
 .tran {tmax} {tstop} 0 {tmax}
 
 .control

@@ -51,6 +51,9 @@ vperiod period 0 {tper}
 vtarget target 0 {vdd}
 
 .ic v(vrec)={vstart} v(out)={vstart}
+* Gear integration, because trapezoidal ringing in the meter currents adds to the reverse charge.
+* The step study of doc/budget.md chose it with the 0.25 ns step.
+.options method=gear
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
