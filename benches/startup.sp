@@ -17,7 +17,7 @@
 * While the coils ring up, a bench clamp holds CL at the expected VREC, so that the link settles
 * into nearly its final load. It lets go after nclamp cycles.
 .param nclamp=6
-.param tmax=0.25n tstop={24*tper} tlimit=20u
+.param tmax=0.25n tstop={38*tper} tlimit=20u
 
 * primary
 vamplitude amplitude 0 {a0}
@@ -65,42 +65,26 @@ let limit_carry = @vlimit[dc]
 let goal = @vtarget[dc]
 
 * loop phase, as in the steady bench
-let trim_at = 14*cycle
+let trim_at = 20*cycle
 stop when time > $&trim_at
 run
-foreach next 18 0
-  let magnitude = abs(v(ac1) - v(ac2))
-  let tc = trim_at
-  let tb = tc - cycle
+let magnitude = abs(v(ac1) - v(ac2))
+let tb = trim_at
+let peak_sum = 0
+let k = 0
+while k < 4
   let ta = tb - cycle
-  let t0 = ta - cycle
-  meas tran peak_a max magnitude from=$&t0 to=$&ta
-  meas tran peak_b max magnitude from=$&ta to=$&tb
-  meas tran peak_c max magnitude from=$&tb to=$&tc
-  let step_b = peak_b - peak_a
-  let step_c = peak_c - peak_b
-  let ratio = 0
-  if abs(step_b) > 1e-6
-    let ratio = step_c/step_b
-  end
-  if ratio < 0
-    let ratio = 0
-  end
-  if ratio > 0.9
-    let ratio = 0.9
-  end
-  let settled_peak = peak_c + step_c*ratio/(1 - ratio)
-  let drive_next = @vamplitude[dc]*goal/settled_peak
-  alter vamplitude dc = $&drive_next
-  delete all
-  let trim_at = $next*cycle
-  if trim_at > 0
-    stop when time > $&trim_at
-  end
-  resume
+  meas tran one_peak max magnitude from=$&ta to=$&tb
+  let peak_sum = peak_sum + one_peak
+  let tb = ta
+  let k = k + 1
 end
-let ta = 20*cycle
-let tb = 24*cycle
+let drive_next = @vamplitude[dc]*4*goal/peak_sum
+alter vamplitude dc = $&drive_next
+delete all
+resume
+let ta = 28*cycle
+let tb = 38*cycle
 meas tran vrec_active avg v(vrec) from=$&ta to=$&tb
 let drive_held = @vamplitude[dc]
 * vectors of the loop phase's plot are not seen from the next plot, so they pass as variables

@@ -17,7 +17,7 @@
 * While the coils ring up, a bench clamp holds CL at the expected VREC, so that the link settles
 * into nearly its final load. It lets go after nclamp cycles.
 .param nclamp=6
-.param tmax=0.25n tstop={30*tper}
+.param tmax=0.25n tstop={38*tper}
 
 * primary
 vamplitude amplitude 0 {a0}
@@ -60,46 +60,30 @@ vtarget target 0 {vdd}
 let cycle = @vperiod[dc]
 let goal = @vtarget[dc]
 
-* Amplitude loop. At the ends of cycles 14 and 18 the peaks of the last three cycles give the
-* settled peak, extrapolated as a geometric series whose ratio is held between 0 and 0.9, and the
-* drive is scaled by the target over it, so the error is integrated in two steps. The drive is
-* then held, and the window is cycles 20 to 30.
-let trim_at = 14*cycle
+* Amplitude loop. At the end of cycle 20 the mean of the peaks of the last four cycles is compared
+* with the target, and the drive is scaled by their ratio. Averaging over four cycles keeps the
+* slow swing of VREC on CL out of the correction. The drive is then held for eight cycles, about
+* two time constants of VREC on CL, before the window of cycles 28 to 38.
+let trim_at = 20*cycle
 stop when time > $&trim_at
 run
-foreach next 18 0
-  let magnitude = abs(v(ac1) - v(ac2))
-  let tc = trim_at
-  let tb = tc - cycle
+let magnitude = abs(v(ac1) - v(ac2))
+let tb = trim_at
+let peak_sum = 0
+let k = 0
+while k < 4
   let ta = tb - cycle
-  let t0 = ta - cycle
-  meas tran peak_a max magnitude from=$&t0 to=$&ta
-  meas tran peak_b max magnitude from=$&ta to=$&tb
-  meas tran peak_c max magnitude from=$&tb to=$&tc
-  let step_b = peak_b - peak_a
-  let step_c = peak_c - peak_b
-  let ratio = 0
-  if abs(step_b) > 1e-6
-    let ratio = step_c/step_b
-  end
-  if ratio < 0
-    let ratio = 0
-  end
-  if ratio > 0.9
-    let ratio = 0.9
-  end
-  let settled_peak = peak_c + step_c*ratio/(1 - ratio)
-  let drive_next = @vamplitude[dc]*goal/settled_peak
-  alter vamplitude dc = $&drive_next
-  delete all
-  let trim_at = $next*cycle
-  if trim_at > 0
-    stop when time > $&trim_at
-  end
-  resume
+  meas tran one_peak max magnitude from=$&ta to=$&tb
+  let peak_sum = peak_sum + one_peak
+  let tb = ta
+  let k = k + 1
 end
+let drive_next = @vamplitude[dc]*4*goal/peak_sum
+alter vamplitude dc = $&drive_next
+delete all
+resume
 
-let start = 20*cycle
+let start = 28*cycle
 let finish = start + 10*cycle
 let magnitude = abs(v(ac1) - v(ac2))
 let forward = (i(vmrec) + abs(i(vmrec)))/2

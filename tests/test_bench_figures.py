@@ -55,7 +55,7 @@ def window(time, signal, start, stop):
 def test_vrec_against_load_current(runs):
     figures, path = runs["steady"]
     time, (vrec, iout, *_rest) = waves(path, 8)
-    start, stop = 20 * PERIOD, 30 * PERIOD
+    start, stop = 28 * PERIOD, 38 * PERIOD
     load = window(time, iout, start, stop) * RL
     print(f"vrec printed {figures['vrec']:.4f} V, mean load current times RL {load:.4f} V")
     assert load == pytest.approx(figures["vrec"], rel=0.03)
@@ -64,7 +64,7 @@ def test_vrec_against_load_current(runs):
 def test_pce_against_the_two_powers(runs):
     figures, path = runs["steady"]
     time, (vrec, iout, v1, i1, v2, i2, irec, icmp) = waves(path, 8)
-    start, stop = 20 * PERIOD, 30 * PERIOD
+    start, stop = 28 * PERIOD, 38 * PERIOD
     output = window(time, vrec * iout, start, stop)
     input = window(time, v1 * i1 + v2 * i2, start, stop)
     print(f"pce printed {figures['pce_pct']:.3f} %, powers {1e3 * output:.4f} mW over {1e3 * input:.4f} mW")
@@ -75,7 +75,7 @@ def test_pce_against_the_two_powers(runs):
 def test_reverse_charge_sense(runs):
     figures, path = runs["steady"]
     time, (*_rest, irec, icmp) = waves(path, 8)
-    keep = (time >= 20 * PERIOD) & (time <= 30 * PERIOD)
+    keep = (time >= 28 * PERIOD) & (time <= 38 * PERIOD)
     forward = np.trapezoid(np.clip(irec[keep], 0, None), time[keep])
     reverse = np.trapezoid(np.clip(-irec[keep], 0, None), time[keep])
     print(f"qrev printed {figures['qrev_pct']:.3f} %, window charges {100 * reverse / forward:.3f} %")
