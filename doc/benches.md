@@ -17,13 +17,13 @@ The meter at the load sits after the `vcmp` tap, so the output power excludes th
 
 ## Starting point and amplitude loop
 
-Both decks start near the final state, because the overcoupled link rings up for about ten carrier cycles. VREC starts at `vdd - 0.35 V` and the drive at the amplitude that the link equations give for a rectifier of resistance `rl pce / (2 vcr^2)` with a PCE of 0.85. For the first six cycles a bench clamp holds CL at the starting VREC, so that the link rings up into nearly its final load.
+Both decks start near the final state, because the overcoupled link rings up for about ten carrier cycles and VREC settles on CL with a time constant of about five cycles. VREC starts at `vdd - 0.35 V` and the drive at the amplitude that the link equations give for a rectifier of resistance `rl pce / (2 vcr^2)` with a PCE of 0.85. For the first six cycles a bench clamp holds CL at the starting VREC, so that the link rings up into nearly its final load.
 
-The amplitude loop works at the ends of cycles 14 and 18. It reads the peaks of abs(v(ac1) - v(ac2)) over the last three cycles, extrapolates the settled peak as a geometric series, and scales the drive by the target over that peak. The drive is then held, so the measurement window sees a fixed source.
+The amplitude loop acts once, at the end of cycle 20. It compares the mean of the peaks of abs(v(ac1) - v(ac2)) over the last four cycles with the target `{vdd}` and scales the drive by their ratio. The mean over four cycles keeps the slow swing of VREC on CL, which has a time constant of about five cycles, out of the correction. The drive is then held for eight cycles before the window, so the window sees a fixed source and a settled VREC.
 
 ## Steady bench
 
-The window is cycles 20 to 30. The figures follow the Figures table of the plan.
+The window is cycles 28 to 38. The figures follow the Figures table of the plan.
 
 | Figure | Computed as |
 |---|---|
@@ -38,7 +38,7 @@ The window is cycles 20 to 30. The figures follow the Figures table of the plan.
 
 ## Startup bench
 
-The startup deck first runs the steady bench's loop phase and takes the mean of v(vrec) over cycles 20 to 24 as the active VREC. It then sets the clamp and the starting VREC to zero, restarts from rest with the drive held at the loop's value, and switches the carrier on at t = 0.
+The startup deck first runs the steady bench's loop phase and takes the mean of v(vrec) over cycles 28 to 38 as the active VREC. It then sets the clamp and the starting VREC to zero, restarts from rest with the drive held at the loop's value, and switches the carrier on at t = 0.
 
 The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the active VREC for ten cycles in a row, checked every five cycles, or until 20 us. `t90_us` is the last upward crossing of 90 % of the active VREC. When the run has not settled by 20 us, the deck prints `t90_us = 1000`, a value past the limit, so that the row fails and the run still counts.
 
@@ -51,4 +51,15 @@ The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the
 
 ## Hand comparison
 
-HAND_COMPARISON
+`tests/test_bench_figures.py` runs both decks on the schematic netlist at typ_85 and 3.0 V with their waveforms written out, and recomputes the figures from the waveforms with numpy. The table holds the figures of its run on 2026-12-22 with the committed sizes, printed by `python3 -m pytest -s tests/test_bench_figures.py`.
+
+| Figure | Printed by the deck | From the waveforms | Agreement asked |
+|---|---|---|---|
+| vrec | 2.5754 V | mean of i(vmout) times RL, 2.6038 V | 3 % |
+| pce_pct | 80.890 % | 1.3413 mW over 1.6582 mW, 80.89 % | 1 % |
+| qrev_pct | 0.275 % | charges of the window, 0.275 % | 10 % |
+| t90_us | 0.9370 us | last upward crossing of 90 % of vrec_active, 0.9370 us | 5 ns |
+
+VREC and the load current differ by 1.1 % because CL still carries a small mean current in the window, which the 8 mV drift over the ten cycles accounts for. The other figures agree within the printed digits. A factor of 2, a swapped meter, a window in the wrong place or a first crossing in place of the last would each show as a miss.
+
+An earlier form of the steady deck showed the need for the eight held cycles. With trims at cycles 14 and 18 and the window starting at cycle 20, VREC was still falling by about 0.1 V across the window, and the mean load current times RL came out 8 % below the printed VREC.
