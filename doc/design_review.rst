@@ -100,10 +100,15 @@ Cases of the second review
        has not happened by 20 us.
      - The startup rows; ``tests/test_startup_bench.py`` runs the bench on a copy without the
        kick device of the bias start-up, whose loop phase is active and whose cold start never
-       settles.
+       settles, and on a copy whose switches never close. The first prints a t90 past the limit.
+       The second settles at its own passive VREC in both phases and passes the startup row,
+       which stays a listed miss; its steady VCR is what fails it.
    * - 2
      - An early or late switch under mismatch can keep reverse charge low while VCR falls to
        about 0.70, and only reverse charge was judged on the mismatch samples.
      - The project's configuration adds pce_mismatch, vcr_mismatch and ibias_mismatch rows at
        the limits of their nominal rows, on the same 40 samples at typ_85 and 2.5 V.
-     - The three rows in ``signoff/rectifier.toml``.
+     - The three rows in ``signoff/rectifier.toml``. In the whole sign-off run of 22:41 UTC
+       on 2026-12-22 the worst of the 40 samples gave a PCE of 78.85 %, a VCR of 0.815 and
+       29.39 uA. The VCR row fails there as the nominal vcr row does, and both stand in
+       ``signoff/pending``.

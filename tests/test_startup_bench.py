@@ -31,7 +31,13 @@ def results(tmp_path_factory):
         return dict(pool.map(one, CASES))
 
 
-@pytest.mark.parametrize("name", CASES)
+# A block that stays passive in its loop phase too settles at its own passive VREC, so the startup
+# row alone passes it; the steady vcr row is what catches such a block. Listed in
+# signoff/pending as ottsize:miss:startup_passive_block.
+PASSIVE_MISS = pytest.mark.xfail(strict=True, reason="t90 is judged against the loop phase's own VREC, which is passive here")
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=PASSIVE_MISS) if name == "passive" else name for name in CASES])
 def test_startup_row(results, name):
     figures = results[name]
     passes = CASES[name][1]
