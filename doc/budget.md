@@ -28,4 +28,12 @@ With trapezoidal integration the reverse charge grows with the step, because the
 
 ## Whole CI run
 
-CI_TIME
+`.ci/run` on a clean clone of commit 11f4ae9, with an empty HOME, took 794 s on the 8 cores, ending in `SIGNOFF OPEN` with exit status 0.
+
+| Step | Time |
+|---|---|
+| unit tests, with five schematic runs of the benches | 64 s |
+| spec check of `signoff run`, 82 bench runs | 725 s |
+| package installation, views, lvs, pex and drc | 5 s |
+
+The run used 13 of its 60 minutes. The steady and startup runs of the three faults on sizes that sizing step 1 will add are 54 more steady runs, about 3,300 core-seconds or 7 minutes on 8 cores at the times above, with their rebuilds.
