@@ -3,9 +3,15 @@ SIZES ?= design/rectifier.sizes.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all views schematic layout test signoff pending clean
+.PHONY: all setup views schematic layout test signoff pending clean
 
 all: signoff
+
+# python packages, as pyproject.toml lists them
+setup:
+	mkdir -p build
+	$(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print("\n".join(p["dependencies"] + p["optional-dependencies"]["test"]))' > build/requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r build/requirements.txt
 
 views: schematic layout
 
@@ -15,10 +21,10 @@ schematic:
 layout:
 	$(PYTHON) -m ottsize.layout $(SIZES) build/layout
 
-signoff: views
+signoff: setup views
 	signoff run signoff/rectifier.toml
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 pending:

@@ -112,3 +112,29 @@ Cases of the second review
        on 2026-12-22 the worst of the 40 samples gave a PCE of 78.85 %, a VCR of 0.815 and
        29.39 uA. The VCR row fails there as the nominal vcr row does, and both stand in
        ``signoff/pending``.
+
+Findings of the design work
+---------------------------
+
+The extracted netlist, not the schematic, sets the comparator's speed. In the whole sign-off
+run of 22:41 UTC on 2026-12-22 the rows of VCR, reverse charge and ``vcmp`` current miss at
+11, 4 and 9 of 18 points, where the schematic steady runs of the same sizes met VCR and reverse
+charge at the points tried. Two waveforms of the extracted steady bench show why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Point
+     - Seen on the extracted netlist
+     - Consequence
+   * - slow_85, 2.5 V, committed sizes
+     - The switch gate reaches 1 V about 6 ns after its coil terminal crosses zero. The terminal
+       is at -0.29 V at the input peak, and the PMOS pair drops 0.21 V.
+     - VCR 0.807. The built-in offset delays the turn-on as much as it hastens the turn-off, so
+       a separate turn-on threshold is the next change.
+   * - typ_85, 3.0 V, an earlier size set with two output units
+     - The comparator output node carries 13.5 fF of wiring and device capacitance and rises at
+       about 0.2 V/ns, so the switch opens about 3 ns after the current reverses.
+     - Reverse charge near 30 %. More output units made it fast enough at 85 C at the cost of
+       ``vcmp`` current.

@@ -22,10 +22,10 @@ The project needs Python 3.11, ngspice, xschem, Magic, Netgen, KLayout, the IHP 
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: builds every view from the sizes file and runs `signoff run signoff/rectifier.toml` |
-| `make test` | the unit tests |
+| `make signoff` | the main job: installs the Python packages, builds every view from the sizes file and runs `signoff run signoff/rectifier.toml` |
+| `make test` | installs the Python packages and runs the unit tests |
 
-`.ci/run` installs the packages, runs the tests, prints `signoff/pending` and runs the whole sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its figure and reason, and no release is cut while that list holds a row.
+`.ci/run` installs the system packages that it uses, runs `make test`, prints `signoff/pending` and runs the whole sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its figure and reason, and no release is cut while that list holds a row.
 
 | Target | Output |
 |---|---|
