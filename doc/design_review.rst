@@ -118,8 +118,10 @@ Findings of the design work
 
 The extracted netlist, not the schematic, sets the comparator's speed. In the whole sign-off
 run of 22:41 UTC on 2026-12-22 the rows of VCR, reverse charge and ``vcmp`` current miss at
-11, 4 and 9 of 18 points, where the schematic steady runs of the same sizes met VCR and reverse
-charge at the points tried. Two waveforms of the extracted steady bench show why.
+11, 4 and 9 of 18 points. Schematic steady runs of the same sizes at typ_85 and 3.0 V, slow_85
+and 2.5 V and typ_0 and 3.3 V gave a reverse charge of 0.24 to 0.32 % and a VCR of 0.831 to
+0.891, so on the schematic only VCR at slow_85 and 2.5 V missed. Two waveforms of the extracted
+steady bench show where the rest goes.
 
 .. list-table::
    :header-rows: 1
