@@ -7,7 +7,7 @@
 * Starting point from the link equations. VREC is taken as VIN,pk less 0.35 V of PMOS and switch
 * drop, and the rectifier as the resistance rl pce / (2 vcr^2) across the secondary with a PCE of
 * 0.85, reflected into the primary through the mutual reactance.
-.param vstart={vdd-0.35} vcr0={vstart/vdd}
+.param vexpected={vdd-0.35} vstart={vexpected} vcr0={vexpected/vdd}
 .param req={0.85*rl/(2*vcr0*vcr0)} x2={w0*l2} xm={w0*kc*sqrt(l1*l2)} z2={r2+x2*x2/req}
 .param a0={vdd*(rs+r1+xm*xm/z2)*z2/(xm*x2)}
 

@@ -79,7 +79,7 @@ def test_reverse_charge_sense(runs):
     forward = np.trapezoid(np.clip(irec[keep], 0, None), time[keep])
     reverse = np.trapezoid(np.clip(-irec[keep], 0, None), time[keep])
     print(f"qrev printed {figures['qrev_pct']:.3f} %, window charges {100 * reverse / forward:.3f} %")
-    assert 100 * reverse / forward == pytest.approx(figures["qrev_pct"], rel=0.1, abs=0.2)
+    assert 100 * reverse / forward == pytest.approx(figures["qrev_pct"], rel=0.05)
 
 
 def test_t90_is_the_last_upward_crossing(runs):

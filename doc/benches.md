@@ -57,7 +57,7 @@ The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the
 |---|---|---|---|
 | vrec | 2.5754 V | mean of i(vmout) times RL, 2.6038 V | 3 % |
 | pce_pct | 80.890 % | 1.3413 mW over 1.6582 mW, 80.89 % | 1 % |
-| qrev_pct | 0.275 % | charges of the window, 0.275 % | 10 % |
+| qrev_pct | 0.275 % | charges of the window, 0.275 % | 5 % |
 | t90_us | 0.9370 us | last upward crossing of 90 % of vrec_active, 0.9370 us | 5 ns |
 
 VREC and the load current differ by 1.1 % because CL still carries a small mean current in the window, which the 8 mV drift over the ten cycles accounts for. The other figures agree within the printed digits. A factor of 2, a swapped meter, a window in the wrong place or a first crossing in place of the last would each show as a miss.
