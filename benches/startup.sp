@@ -3,32 +3,42 @@
 * link and load
 .param w0={2*3.141592653589793*f0} tper={1/f0}
 .param r1={w0*l1/q1} r2={w0*l2/q2} c1={1/(w0*w0*l1)} c2={1/(w0*w0*l2)}
+.param x1={w0*l1} x2={w0*l2} xm={w0*kc*sqrt(l1*l2)}
 
-* Starting point from the link equations. VREC is taken as VIN,pk less 0.35 V of PMOS and switch
-* drop, and the rectifier as the resistance rl pce / (2 vcr^2) across the secondary with a PCE of
-* 0.85, reflected into the primary through the mutual reactance.
-.param vexpected={vdd-0.35} vstart={vexpected} vcr0={vexpected/vdd}
-.param req={0.85*rl/(2*vcr0*vcr0)} x2={w0*l2} xm={w0*kc*sqrt(l1*l2)} z2={r2+x2*x2/req}
-.param a0={vdd*(rs+r1+xm*xm/z2)*z2/(xm*x2)}
+* Start point: VREC, the fundamental amplitude of v(ac1, ac2), and the block's input resistance and
+* susceptance at the fundamental. The first guess takes VREC as VIN,pk less 0.35 V, a PCE of 0.85
+* and no susceptance. The probes of the control script replace all four with what the block does.
+.param vstart={vdd-0.35} vfund={vdd} req={0.85*rl*vdd*vdd/(2*vstart*vstart)} bsus=0
+
+* Link state for v(ac1, ac2) = vfund sin(w0 t) across C2 and the block, from the phasors of the
+* link equations. The drive is dp sin - dq cos, and the coil currents and the C1 voltage are set at
+* t = 0 by sources that let go within 1 ps, so the overcoupled coils start in their steady state
+* instead of ringing up for twenty cycles.
+.param er={r2/req-x2*bsus} ei={x2/req+r2*bsus+r2/x2}
+.param dp={(rs+r1)*ei/xm+xm*(bsus+1/x2)} dq={(rs+r1)*er/xm+xm/req} dm={sqrt(dp*dp+dq*dq)}
+.param a0={vfund*dm} il1={-vfund*er/xm} il2={-vfund*(bsus+1/x2)} vc1={-x1*vfund*ei/xm}
 
 * CL as one square cap_cmim of 1.5 fF/um2 and 40 aF/um of edge at typical
 .param side={1e-6*(sqrt(16*40e-18*40e-18+4*1.5e-15*cl)-4*40e-18)/(2*1.5e-15)}
 
-* While the coils ring up, a bench clamp holds CL at the expected VREC, so that the link settles
-* into nearly its final load. It lets go after nclamp cycles.
-.param nclamp=6
-.param tmax=0.25n tstop={38*tper} tlimit=20u
+* The bench clamp sets CL to vstart in the operating point, which is why the decks need no .ic, and
+* lets go after nclamp cycles. At 10 A/V the load current moves it by less than 0.1 mV.
+.param nclamp=0.01
+.param tmax=0.25n tlimit=20u
 
 * primary
 vamplitude amplitude 0 {a0}
-bdrive source 0 v=v(amplitude)*sin(w0*time)
+bdrive source 0 v=v(amplitude)*(dp*sin(w0*time)-dq*cos(w0*time))/dm
 rsource source p1 {rs}
-cprimary p1 p2 {c1}
+vset1 p1c p1 pwl(0 {vc1+a0*dq/dm} 1p 0)
+cprimary p1c p2 {c1}
 rprimary p2 p3 {r1}
 lprimary p3 0 {l1}
+iset1 0 p3 pwl(0 {il1} 1p 0)
 
 * secondary
 lsecondary ac1 s1 {l2}
+iset2 s1 ac1 pwl(0 {il2} 1p 0)
 rsecondary s1 ac2 {r2}
 csecondary ac1 ac2 {c2}
 kcoupling lprimary lsecondary {kc}
@@ -44,7 +54,7 @@ vmcmp vrec pincmp 0
 vmout vrec out 0
 xcl out 0 cap_cmim w={side} l={side}
 rload out 0 {rl}
-bclamp out 0 i=0.1*(v(out)-vstart)*(time<nclamp*tper)
+bclamp out 0 i=10*(v(out)-vstart)*(time<nclamp*tper)
 
 * constants for the control script
 vperiod period 0 {tper}
@@ -52,53 +62,84 @@ vtarget target 0 {vdd}
 vstep step 0 {tmax}
 vlimit limit 0 {tlimit}
 
-.ic v(vrec)={vstart} v(out)={vstart}
 * Gear integration, because trapezoidal ringing in the meter currents adds to the reverse charge.
-* The step study of doc/budget.md chose it with the 0.25 ns step.
-.options method=gear
-.tran {tmax} {tstop} 0 {tmax}
+* The step study of doc/budget.md chose it with the 0.25 ns step. KLU halves the run time with the
+* same figures, but cannot run a deck with .ic.
+.options method=gear klu
+.tran {tmax} {3*tper} 0 {tmax}
 
 .control
 let cycle = @vperiod[dc]
+let goal = @vtarget[dc]
+let load = @rload[resistance]
 let tmax_carry = @vstep[dc]
 let limit_carry = @vlimit[dc]
-let goal = @vtarget[dc]
+let stop_carry = 14*cycle
+set carry_step = $&tmax_carry
+set carry_limit = $&limit_carry
+set carry_cycle = $&cycle
+set carry_stop = $&stop_carry
 
-* loop phase, as in the steady bench
-let trim_at = 20*cycle
-stop when time > $&trim_at
-run
-let magnitude = abs(v(ac1) - v(ac2))
-let tb = trim_at
-let peak_sum = 0
-let k = 0
-while k < 4
-  let ta = tb - cycle
-  meas tran one_peak max magnitude from=$&ta to=$&tb
-  let peak_sum = peak_sum + one_peak
-  let tb = ta
-  let k = k + 1
+* Amplitude loop. Each probe runs the three cycles of .tran from the start point, and its last
+* cycle sets the next one. VREC is the target less the measured drop from the input peak to VREC,
+* and the fundamental scales with the peak. req draws the power that RL and vcmp will take at the
+* target, at the block's measured efficiency, and bsus is the block's measured susceptance. The
+* second probe starts close to its own answer, and the drive that it leaves is held from then on.
+repeat 2
+  run
+  let ta = 2*cycle
+  let tb = 3*cycle
+  let angle = 2*pi*time/cycle
+  let magnitude = abs(v(ac1) - v(ac2))
+  let voltage_sin = (v(ac1) - v(ac2))*sin(angle)
+  let voltage_cos = (v(ac1) - v(ac2))*cos(angle)
+  let current_sin = i(vm1)*sin(angle)
+  let current_cos = i(vm1)*cos(angle)
+  let pinput = v(pin1)*i(vm1) + v(pin2)*i(vm2)
+  let pblock = v(vrec)*i(vmrec)
+  meas tran probe_peak max magnitude from=$&ta to=$&tb
+  meas tran probe_vrec avg v(vrec) from=$&ta to=$&tb
+  meas tran probe_vsin integ voltage_sin from=$&ta to=$&tb
+  meas tran probe_vcos integ voltage_cos from=$&ta to=$&tb
+  meas tran probe_isin integ current_sin from=$&ta to=$&tb
+  meas tran probe_icos integ current_cos from=$&ta to=$&tb
+  meas tran probe_input avg pinput from=$&ta to=$&tb
+  meas tran probe_block avg pblock from=$&ta to=$&tb
+  meas tran probe_cmp avg i(vmcmp) from=$&ta to=$&tb
+  let square = probe_vsin*probe_vsin + probe_vcos*probe_vcos
+  let vrec_next = goal - probe_peak + probe_vrec
+  let fund_next = goal*2*sqrt(square)/(cycle*probe_peak)
+  let power_next = (vrec_next*vrec_next/load + vrec_next*probe_cmp)*probe_input/probe_block
+  let req_next = fund_next*fund_next/(2*power_next)
+  let bsus_next = (probe_icos*probe_vsin - probe_isin*probe_vcos)/square
+  set carry_vrec = $&vrec_next
+  set carry_fund = $&fund_next
+  set carry_req = $&req_next
+  set carry_bsus = $&bsus_next
+  alterparam vstart = $carry_vrec
+  alterparam vfund = $carry_fund
+  alterparam req = $carry_req
+  alterparam bsus = $carry_bsus
+  reset
+  destroy all
 end
-let drive_next = @vamplitude[dc]*4*goal/peak_sum
-alter vamplitude dc = $&drive_next
-delete all
-resume
-let ta = 28*cycle
-let tb = 38*cycle
+
+* active operation with the drive held, as in the steady bench
+tran $carry_step $carry_stop 0 $carry_step
+let ta = 4*cycle
+let tb = 14*cycle
 meas tran vrec_active avg v(vrec) from=$&ta to=$&tb
 let drive_held = @vamplitude[dc]
 * vectors of the loop phase's plot are not seen from the next plot, so they pass as variables
 set carry_active = $&vrec_active
-set carry_cycle = $&cycle
 set carry_drive = $&drive_held
-set carry_limit = $&limit_carry
-set carry_step = $&tmax_carry
 
-* Cold start with the drive held. The run goes on until the cycle mean of VREC has stayed within
-* 3 % of the active VREC for ten cycles, or until tlimit. It is checked every five cycles.
+* Cold start with the drive held, from a link at rest and an empty CL. The run goes on until the
+* cycle mean of VREC has stayed within 3 % of the active VREC for ten cycles, or until tlimit. It is
+* checked every five cycles.
 alterparam vstart = 0
+alterparam vfund = 0
 alterparam nclamp = 0
-alterparam a0 = $carry_drive
 reset
 alter vamplitude dc = $carry_drive
 let check_at = 5*$carry_cycle

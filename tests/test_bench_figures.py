@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/rectifier.limits.toml"
 CELLS = ROOT / "tests/cases/rectifier.reference.spice"
 PERIOD = 1 / 13.56e6
+WINDOW = (4 * PERIOD, 14 * PERIOD)
 RL = 5000
 
 # The figures that the decks print, against the same run's waveforms at typ_85 and 3.0 V on the
@@ -55,7 +56,7 @@ def window(time, signal, start, stop):
 def test_vrec_against_load_current(runs):
     figures, path = runs["steady"]
     time, (vrec, iout, *_rest) = waves(path, 8)
-    start, stop = 28 * PERIOD, 38 * PERIOD
+    start, stop = WINDOW
     load = window(time, iout, start, stop) * RL
     print(f"vrec printed {figures['vrec']:.4f} V, mean load current times RL {load:.4f} V")
     assert load == pytest.approx(figures["vrec"], rel=0.03)
@@ -64,7 +65,7 @@ def test_vrec_against_load_current(runs):
 def test_pce_against_the_two_powers(runs):
     figures, path = runs["steady"]
     time, (vrec, iout, v1, i1, v2, i2, irec, icmp) = waves(path, 8)
-    start, stop = 28 * PERIOD, 38 * PERIOD
+    start, stop = WINDOW
     output = window(time, vrec * iout, start, stop)
     input = window(time, v1 * i1 + v2 * i2, start, stop)
     print(f"pce printed {figures['pce_pct']:.3f} %, powers {1e3 * output:.4f} mW over {1e3 * input:.4f} mW")
@@ -75,7 +76,7 @@ def test_pce_against_the_two_powers(runs):
 def test_reverse_charge_sense(runs):
     figures, path = runs["steady"]
     time, (*_rest, irec, icmp) = waves(path, 8)
-    keep = (time >= 28 * PERIOD) & (time <= 38 * PERIOD)
+    keep = (time >= WINDOW[0]) & (time <= WINDOW[1])
     forward = np.trapezoid(np.clip(irec[keep], 0, None), time[keep])
     reverse = np.trapezoid(np.clip(-irec[keep], 0, None), time[keep])
     print(f"qrev printed {figures['qrev_pct']:.3f} %, window charges {100 * reverse / forward:.3f} %")

@@ -11,7 +11,6 @@ N -1200 -200 -1050 -200 {}
 N -1050 -200 -900 -200 {}
 N -1200 130 -1200 150 {}
 N -900 -140 -900 -125 {}
-N -900 -125 -900 -110 {}
 N -900 -50 -900 -35 {}
 N -900 -35 -900 -20 {}
 N -900 40 -900 55 {}
@@ -65,10 +64,12 @@ N -1400 470 -1400 440 {}
 N -1400 530 -1400 550 {}
 N -1200 470 -1200 440 {}
 N -1200 530 -1200 550 {}
+N -1000 470 -1000 440 {}
+N -1000 530 -1000 550 {}
 C {vsource.sym} -1400 100 0 0 {name=vamplitude value=\{a0\}}
 C {lab_pin.sym} -1400 40 0 0 {name=l1 sig_type=std_logic lab=amplitude}
 C {gnd.sym} -1400 150 0 0 {name=l2 lab=0}
-C {bsource.sym} -1200 100 0 0 {name=bdrive VAR=V FUNC="v(amplitude)*sin(w0*time)"}
+C {bsource.sym} -1200 100 0 0 {name=bdrive VAR=V FUNC="v(amplitude)*(dp*sin(w0*time)-dq*cos(w0*time))/dm"}
 C {lab_pin.sym} -1050 -200 0 0 {name=l3 sig_type=std_logic lab=source}
 C {gnd.sym} -1200 150 0 0 {name=l4 lab=0}
 C {res.sym} -900 -170 0 0 {name=rsource value=\{rs\}}
@@ -107,7 +108,7 @@ C {sg13g2_pr/cap_cmim.sym} 640 210 0 0 {name=cl model=cap_cmim w=\{side\} l=\{si
 C {gnd.sym} 640 260 0 0 {name=l21 lab=0}
 C {res.sym} 760 210 0 0 {name=rload value=\{rl\}}
 C {gnd.sym} 760 260 0 0 {name=l22 lab=0}
-C {bsource.sym} 880 210 0 0 {name=bclamp VAR=I FUNC="0.1*(v(out)-vstart)*(time<nclamp*tper)"}
+C {bsource.sym} 880 210 0 0 {name=bclamp VAR=I FUNC="10*(v(out)-vstart)*(time<nclamp*tper)"}
 C {gnd.sym} 880 260 0 0 {name=l23 lab=0}
 C {vsource.sym} -1400 500 0 0 {name=vperiod value=\{tper\}}
 C {lab_pin.sym} -1400 440 0 0 {name=l24 sig_type=std_logic lab=period}
@@ -115,10 +116,23 @@ C {gnd.sym} -1400 550 0 0 {name=l25 lab=0}
 C {vsource.sym} -1200 500 0 0 {name=vtarget value=\{vdd\}}
 C {lab_pin.sym} -1200 440 0 0 {name=l26 sig_type=std_logic lab=target}
 C {gnd.sym} -1200 550 0 0 {name=l27 lab=0}
+C {lab_pin.sym} -900 -110 0 1 {name=l28 sig_type=std_logic lab=p1c}
+C {vsource.sym} -1040 -80 0 0 {name=vset1 value="pwl(0 \{vc1+a0*dq/dm\} 1p 0)"}
+C {lab_pin.sym} -1040 -110 0 0 {name=l29 sig_type=std_logic lab=p1c}
+C {lab_pin.sym} -1040 -50 0 0 {name=l30 sig_type=std_logic lab=p1}
+C {isource.sym} -820 100 0 0 {name=iset1 value="pwl(0 \{il1\} 1p 0)"}
+C {lab_pin.sym} -820 70 0 1 {name=l31 sig_type=std_logic lab=0}
+C {lab_pin.sym} -820 130 0 1 {name=l32 sig_type=std_logic lab=p3}
+C {isource.sym} -740 100 0 0 {name=iset2 value="pwl(0 \{il2\} 1p 0)"}
+C {lab_pin.sym} -740 70 0 1 {name=l33 sig_type=std_logic lab=s1}
+C {lab_pin.sym} -740 130 0 1 {name=l34 sig_type=std_logic lab=ac1}
+C {vsource.sym} -1000 500 0 0 {name=vstep value=\{tmax\}}
+C {lab_pin.sym} -1000 440 0 0 {name=l35 sig_type=std_logic lab=step}
+C {gnd.sym} -1000 550 0 0 {name=l36 lab=0}
 T {steady bench} -1400 -420 0 0 0.6 0.6 {}
 T {f0, l1, q1, rs, l2, q2, kc, rl, cl and vdd come from the corner in signoff/rectifier.limits.toml.
-The other parameters, the initial condition and the analysis are in benches/steady.sp.
-Its control script trims vamplitude to the target amplitude and measures over ten carrier cycles.} -1400 -360 0 0 0.3 0.3 {}
+The other parameters, the start point and the analysis are in benches/steady.sp.
+Its control script sets vamplitude and the start point from two probes and measures over ten carrier cycles.} -1400 -360 0 0 0.3 0.3 {}
 T {drive} -1400 -260 0 0 0.4 0.4 {layer=8}
 T {primary} -960 -260 0 0 0.4 0.4 {layer=8}
 T {secondary} -700 -30 0 0 0.4 0.4 {layer=8}
