@@ -31,9 +31,10 @@ Findings of the first review
      - 118 steady, 18 startup and 6 model runs at the first bench lengths do not fit 60 minutes
        of CI on two cores.
      - high
-     - The benches start near their final state: a bench clamp holds CL at the expected VREC
-       while the coils ring up, and the drive starts from the link equations. The step study
-       chose the largest step whose reverse charge lies within 5 % of the finest.
+     - The benches start each run in the steady state of the link equations, with coil
+       currents, C1 voltage and VREC set in the operating point, and two probes of three cycles
+       set the start point and the drive from what the block does. KLU solves both decks. The
+       step study chose the largest step whose reverse charge lies within 5 % of the finest.
      - ``doc/budget.md``, from the timed runs named there.
    * - 3
      - A comparator on a few microamperes needs about 2.5 ns against a reverse-charge budget

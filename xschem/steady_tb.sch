@@ -66,6 +66,12 @@ N -1200 470 -1200 440 {}
 N -1200 530 -1200 550 {}
 N -1000 470 -1000 440 {}
 N -1000 530 -1000 550 {}
+N -600 470 -600 440 {}
+N -600 530 -600 560 {}
+N -270 470 -270 440 {}
+N -270 530 -270 550 {}
+N -40 470 -40 440 {}
+N -40 530 -40 560 {}
 C {vsource.sym} -1400 100 0 0 {name=vamplitude value=\{a0\}}
 C {lab_pin.sym} -1400 40 0 0 {name=l1 sig_type=std_logic lab=amplitude}
 C {gnd.sym} -1400 150 0 0 {name=l2 lab=0}
@@ -117,18 +123,18 @@ C {vsource.sym} -1200 500 0 0 {name=vtarget value=\{vdd\}}
 C {lab_pin.sym} -1200 440 0 0 {name=l26 sig_type=std_logic lab=target}
 C {gnd.sym} -1200 550 0 0 {name=l27 lab=0}
 C {lab_pin.sym} -900 -110 0 1 {name=l28 sig_type=std_logic lab=p1c}
-C {vsource.sym} -1040 -80 0 0 {name=vset1 value="pwl(0 \{vc1+a0*dq/dm\} 1p 0)"}
-C {lab_pin.sym} -1040 -110 0 0 {name=l29 sig_type=std_logic lab=p1c}
-C {lab_pin.sym} -1040 -50 0 0 {name=l30 sig_type=std_logic lab=p1}
-C {isource.sym} -820 100 0 0 {name=iset1 value="pwl(0 \{il1\} 1p 0)"}
-C {lab_pin.sym} -820 70 0 1 {name=l31 sig_type=std_logic lab=0}
-C {lab_pin.sym} -820 130 0 1 {name=l32 sig_type=std_logic lab=p3}
-C {isource.sym} -740 100 0 0 {name=iset2 value="pwl(0 \{il2\} 1p 0)"}
-C {lab_pin.sym} -740 70 0 1 {name=l33 sig_type=std_logic lab=s1}
-C {lab_pin.sym} -740 130 0 1 {name=l34 sig_type=std_logic lab=ac1}
 C {vsource.sym} -1000 500 0 0 {name=vstep value=\{tmax\}}
 C {lab_pin.sym} -1000 440 0 0 {name=l35 sig_type=std_logic lab=step}
 C {gnd.sym} -1000 550 0 0 {name=l36 lab=0}
+C {vsource.sym} -600 500 0 0 {name=vset1 value="pwl(0 \{vc1+a0*dq/dm\} 1p 0)"}
+C {lab_pin.sym} -600 440 0 0 {name=l37 sig_type=std_logic lab=p1c}
+C {lab_pin.sym} -600 560 0 0 {name=l38 sig_type=std_logic lab=p1}
+C {isource.sym} -270 500 2 0 {name=iset1 value="pwl(0 \{il1\} 1p 0)"}
+C {lab_pin.sym} -270 440 0 0 {name=l39 sig_type=std_logic lab=p3}
+C {gnd.sym} -270 550 0 0 {name=l40 lab=0}
+C {isource.sym} -40 500 0 0 {name=iset2 value="pwl(0 \{il2\} 1p 0)"}
+C {lab_pin.sym} -40 440 0 0 {name=l41 sig_type=std_logic lab=s1}
+C {lab_pin.sym} -40 560 0 0 {name=l42 sig_type=std_logic lab=ac1}
 T {steady bench} -1400 -420 0 0 0.6 0.6 {}
 T {f0, l1, q1, rs, l2, q2, kc, rl, cl and vdd come from the corner in signoff/rectifier.limits.toml.
 The other parameters, the start point and the analysis are in benches/steady.sp.
@@ -138,3 +144,4 @@ T {primary} -960 -260 0 0 0.4 0.4 {layer=8}
 T {secondary} -700 -30 0 0 0.4 0.4 {layer=8}
 T {block and meters} -320 -30 0 0 0.4 0.4 {layer=8}
 T {load} 340 20 0 0 0.4 0.4 {layer=8}
+T {start state} -660 380 0 0 0.4 0.4 {layer=8}

@@ -1,39 +1,104 @@
 # Run-time budget
 
-The plan gives each bench a cap on its single-threaded run time on the RC-extracted netlist, so that the whole CI run fits in 60 minutes. This page records what the runs took on this project's machine, which has 8 cores, and the step study that chose the time step. Each figure names the run that made it.
+The plan gives each bench a cap on its single-threaded run time on the RC-extracted netlist, 25 s for a steady run and 80 s for a startup run, so that the whole CI run fits in 60 minutes. This page records what the benches took before and after the change to a KLU solver and a start point from the link equations, the comparisons that let each change in, the step study, and the projected time of the plan's full count. Each figure names the run that made it. The machine has 8 cores.
 
-## Benches on the extracted netlist
+## Single runs
 
-The times come from the whole `signoff run signoff/rectifier.toml` started at 22:41 UTC on 2026-12-22, with signoff running eight single-threaded ngspice runs at a time on the 8 cores. A run's time is the span from the deck that signoff wrote to the last line of its log.
+Each deck ran alone at typ_85 and 3.0 V on the RC-extracted netlist of the clean-clone run of commit 9304e62 below, with signoff's deck header for that point, the kit's `.spiceinit` and one ngspice thread, one run at a time on 2026-12-23.
 
-| Bench | Cap | Measured, median | Measured, range | Runs |
-|---|---|---|---|---|
-| steady | 25 s | 62 s | 53 to 86 s | 64 |
-| startup | 80 s | 108 s | 94 to 120 s | 18 |
+| Deck | Steady | Startup |
+|---|---|---|
+| commit 9304e62 | 52.7 s | 89.4 s |
+| the same with `.options method=gear klu` and without `.ic` | 28.1 s | 49.6 s |
+| commit 2e5a925, start point from the link equations and two probes | 16.2 s | 34.7 s |
 
-Together the 82 runs took 6,083 core-seconds, and the spec check took 787 s of wall time. Both benches are over their caps, and the row `ottsize:budget:bench_caps` of `signoff/pending` holds that. The extracted netlist has 127 transistors, one for each finger, and about 1,500 resistors, against 32 transistors in the schematic, and a steady run on the schematic takes about 12 s. The step is already the largest that the step study allows. The steady deck was made longer, from 28 to 38 cycles, because with a window that opened two cycles after the amplitude trim, VREC still drifted by about 0.1 V across it (`doc/benches.md`). A cold start that settles ends after about 2.6 us, so the startup run is mostly its loop phase, which is the steady bench's first 38 cycles. Making either bench shorter now would let VREC drift in the window again, so the benches stay as they are until the start point is predicted well enough to cut the settling cycles. That prediction is part of sizing step 1.
+Both benches are now within their caps. A steady run simulates 20 carrier cycles, two probes of three and a measured run of fourteen, against 38 before. A startup run adds its cold start, which settles after 1.8 to 2.6 us, 25 to 35 cycles.
+
+## Whole runs
+
+Both runs are `.ci/run` on a clean clone with an empty HOME, started from a shell with `CI=true`. signoff ran eight single-threaded ngspice runs at a time on the 8 cores. A run's time is the span from the deck that signoff wrote to the last line of its log.
+
+| Bench | Cap | Commit 9304e62, median | Range | Commit 2e5a925, median | Range | Runs |
+|---|---|---|---|---|---|---|
+| steady | 25 s | 62 s | 50 to 100 s | 17.8 s | 14.9 to 24.8 s | 64 |
+| startup | 80 s | 120 s | 96 to 133 s | 42.2 s | 38.8 to 48.7 s | 18 |
+
+| Step | Commit 9304e62 | Commit 2e5a925 |
+|---|---|---|
+| unit tests, with five schematic runs of the benches | 68 s | 57 s |
+| spec check of `signoff run`, 82 bench runs | 824 s | 255 s |
+| whole `.ci/run`, ending in `SIGNOFF OPEN` with exit status 0 | 901 s | 317 s |
+
+The 82 bench runs took 6,375 core-seconds before and 1,955 after. Four of the study's own single-threaded runs, 96 s in all, shared the machine during the first two and a half minutes of the earlier spec check, and nothing else ran beside the later one. Both runs passed and failed the same rows. Of their 293 figures, each row's worst difference is 0.06 % for PCE, VCR and t90, 0.32 % for the `vcmp` current, 2.1 % for the reverse charge (0.690 % against 0.675 % at fast_85 and 2.5 V), and 14 % for the ripple, for the reason given under the comparison of each change below.
+
+## Projection of the plan's full count
+
+At the medians of commit 2e5a925, the plan's 158 steady runs take 2,812 core-seconds and its 18 startup runs 760. The 6 model runs are not built yet and are counted at their 60 s cap, 360 core-seconds. Each of the five fault copies is rebuilt in 2.4 s by `make views`, and its DRC, LVS and extraction took 10 s in the run above, so the copies add about 65 core-seconds. The total of about 4,000 core-seconds is 8.3 minutes on 8 cores, and with the unit tests, the views and the checks of the block itself the whole CI run comes to about 10 minutes, against the 30 minutes that the bench issue asks for. On 2 cores the same count takes about 34 minutes of bench time, within the 60 minutes of CI.
+
+## Comparison of each change
+
+Each change was run at typ_85 and 3.0 V on the same extracted netlist as the single runs above, next to the committed deck. The bench issue asks for the reverse charge within 5 % and every other figure within 0.5 %.
+
+The first change is the KLU solver, which cannot run a deck with `.ic`. The `.ic` line went, and the bench clamp alone set VREC in the operating point.
+
+| Figure | Commit 9304e62 | KLU without `.ic` | Difference |
+|---|---|---|---|
+| vin_pk | 2.99812 V | 2.99811 V | 0.000 % |
+| vin_err_pct | 0.06277 % | 0.06284 % | 0.0001 points |
+| vrec | 2.51603 V | 2.51603 V | 0.000 % |
+| vcr | 0.839202 | 0.839204 | 0.000 % |
+| pce_pct | 81.3264 % | 81.3262 % | 0.000 % |
+| qrev_pct | 1.36083 % | 1.36152 % | +0.05 % |
+| ibias_ua | 31.9169 uA | 31.9176 uA | 0.002 % |
+| ripple_mv | 58.409 mV | 58.382 mV | -0.05 % |
+| drive_v | 0.689414 V | 0.689414 V | 0.000 % |
+| vrec_active | 2.51603 V | 2.51603 V | 0.000 % |
+| t_end_us | 1.84379 us | 1.84379 us | 0.000 % |
+| t90_us | 1.01205 us | 1.01205 us | 0.000 % |
+
+The second change starts each run from the steady state of the link equations, sets the start point and the drive by two probes, and moves the window from cycles 28 to 38 to cycles 4 to 14 (`doc/benches.md`).
+
+| Figure | Commit 9304e62 | Commit 2e5a925 | Difference |
+|---|---|---|---|
+| vin_pk | 2.99812 V | 2.99990 V | +0.06 % |
+| vin_err_pct | 0.06277 % | 0.00331 % | -0.059 points |
+| vrec | 2.51603 V | 2.51698 V | +0.04 % |
+| vcr | 0.839202 | 0.839020 | -0.02 % |
+| pce_pct | 81.3264 % | 81.3302 % | +0.005 % |
+| qrev_pct | 1.36083 % | 1.35764 % | -0.23 % |
+| ibias_ua | 31.9169 uA | 31.9364 uA | +0.06 % |
+| ripple_mv | 58.409 mV | 53.898 mV | -7.7 % |
+| drive_v | 0.689414 V | 0.689366 V | -0.007 % |
+| vrec_active | 2.51603 V | 2.51698 V | +0.04 % |
+| t_end_us | 1.84379 us | 1.84379 us | 0.000 % |
+| t90_us | 1.01205 us | 1.01240 us | +0.03 % |
+
+Two figures fall outside the 0.5 % of a relative comparison, and both are written down here rather than held to it. `vin_err_pct` is the distance of the input peak from its target, and both decks hold it far inside the 1 % of the `drive` row, so it is compared in points. `ripple_mv` is the maximum less the minimum of VREC over the window, so it includes VREC's drift across the window. The committed deck's VREC fell by 4.7 mV from the first to the last cycle of its window and the new deck's by 0.7 mV. From the waveforms, the ripple within one cycle is 52.5 to 53.0 mV in the committed deck (its KLU copy) and 52.9 to 53.1 mV in the new one, so the 4.5 mV between the printed figures is the drift that the new deck no longer has.
+
+The new deck and the KLU copy of the committed deck, each with v(vrec) written out, also ran at eight points, eight runs at a time on the 8 cores. The differences are against the committed deck's figures in the clean-clone run of commit 9304e62, and the committed deck's drifts and times come from its KLU copy, whose figures equal it as the first table shows. The drift is the mean of v(vrec) over the last cycle of the window less that over the first.
+
+| Point | Drift, committed deck | Drift, new deck | qrev_pct | Largest other difference | Time, committed | Time, new |
+|---|---|---|---|---|---|---|
+| typ_85, 3.0 V | -4.68 mV | -0.74 mV | -0.23 % | ibias 0.06 % | 27.8 s | 15.4 s |
+| slow_85, 2.5 V | -7.04 mV | -0.74 mV | -0.14 % | ibias 0.18 % | 27.5 s | 17.1 s |
+| slow_0, 3.3 V | -3.09 mV | -1.68 mV | -0.17 % | vrec 0.17 % | 30.5 s | 19.0 s |
+| fast_85, 3.3 V | -2.99 mV | -0.56 mV | -1.02 % | ibias 0.11 % | 27.9 s | 16.9 s |
+| fast_0, 2.5 V | -0.70 mV | -0.69 mV | +0.56 % | vrec 0.19 % | 27.9 s | 15.8 s |
+| typ_0, 3.3 V | -2.45 mV | -1.72 mV | +0.47 % | ibias 0.28 % | 29.2 s | 17.5 s |
+| slow_85, 1.8 V | -9.44 mV | -2.55 mV | -1.63 % | vin_pk 0.14 % | 25.1 s | 13.9 s |
+| typ_85, 2.5 V, mismatch sample 3 | -4.48 mV | -0.50 mV | -0.29 % | ibias 0.17 % | 27.7 s | 15.6 s |
+
+The largest other difference leaves out the ripple and `vin_err_pct`. Two earlier forms of the new deck stayed out. With probes that held CL clamped through their three cycles, one run at typ_85 and 3.0 V started VREC about 9 mV low and drifted by 7.3 mV across the window, because a clamped VREC has no ripple and the input peak stands higher above it. Free-running probes without the block's susceptance ran at the eight points above and left VREC drifting by up to 3.6 mV across the window at slow_0 and 3.3 V, more than the committed deck there, because the start excited the beat of the two coupled resonances. The ratio of the fundamental to the peak came from a run at typ_85 and 3.0 V with one clamped probe and no such ratio, in which the link equations gave a drive 1 % high and the input peak settled at 3.031 V.
 
 ## Step study
 
-The reverse charge is the figure most sensitive to the time step, because it integrates a short reverse pulse. It was run on the extracted netlist at typ_85 and 3.0 V with the sizes committed at 22:30 UTC on 2026-12-22 and the steady deck of that time, which had a 30-cycle run. The four steps of each method ran side by side on the 8 cores, so their times show only the order.
+The reverse charge is the figure most sensitive to the time step, because it integrates a short reverse pulse. It was run with the deck of commit 2e5a925 at typ_85 and 3.0 V on the extracted netlist, with each method's `.options` line changed and all eight runs side by side on the 8 cores, so their times show only the order.
 
 | Maximum step | qrev_pct, trapezoidal | qrev_pct, gear | Time, gear |
 |---|---|---|---|
-| 0.05 ns | 1.581 | 1.564 | 405 s |
-| 0.1 ns | 1.728 | 1.577 | 319 s |
-| 0.25 ns | 2.304 | 1.515 | 276 s |
-| 0.5 ns | 3.291 | 1.425 | 186 s |
+| 0.05 ns | 1.416 | 1.400 | 58 s |
+| 0.1 ns | 1.506 | 1.412 | 31 s |
+| 0.25 ns | 1.855 | 1.358 | 15 s |
+| 0.5 ns | 3.045 | 1.295 | 11 s |
 
-With trapezoidal integration the reverse charge grows with the step, because the meter currents ring from sample to sample and the ringing adds to the reverse part. Gear integration damps that ringing. Its largest step within 5 % of the finest (1.564 %) is 0.25 ns, at 3.1 % below it, so both decks use gear integration with a maximum step of 0.25 ns. At 0.5 ns the figure is 8.9 % low.
-
-## Whole CI run
-
-`.ci/run` on a clean clone of commit 11f4ae9, with an empty HOME, took 794 s on the 8 cores, ending in `SIGNOFF OPEN` with exit status 0.
-
-| Step | Time |
-|---|---|
-| unit tests, with five schematic runs of the benches | 64 s |
-| spec check of `signoff run`, 82 bench runs | 725 s |
-| package installation, views, lvs, pex and drc | 5 s |
-
-The run used 13 of its 60 minutes. The steady and startup runs of the three faults on sizes that sizing step 1 will add are 54 more steady runs, about 3,300 core-seconds or 7 minutes on 8 cores at the times above, with their rebuilds.
+With trapezoidal integration the reverse charge grows with the step, because the meter currents ring from sample to sample and the ringing adds to the reverse part. Gear integration damps that ringing. Its largest step within 5 % of the finest (1.400 %) is 0.25 ns, at 3.0 % below it, so both decks keep gear integration with a maximum step of 0.25 ns. At 0.5 ns the figure is 7.5 % low. The same study on the deck of 2026-12-22 chose the same step, at 3.1 % below its finest.
