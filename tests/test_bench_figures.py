@@ -62,6 +62,19 @@ def test_vrec_against_load_current(runs):
     assert load == pytest.approx(figures["vrec"], rel=0.03)
 
 
+# The steady deck of commit 9304e62, which trimmed the drive at cycle 20 and measured cycles 28 to
+# 38, let VREC drift by 4.4 mV across its window at this point. The start point from the link
+# phasors and two probes must keep the drift at less than half of that.
+def test_vrec_drift_across_the_window(runs):
+    figures, path = runs["steady"]
+    time, (vrec, *_rest) = waves(path, 8)
+    start, stop = WINDOW
+    first = window(time, vrec, start, start + PERIOD)
+    last = window(time, vrec, stop - PERIOD, stop)
+    print(f"vrec drift across the window {1e3 * (last - first):+.2f} mV")
+    assert abs(last - first) < 2e-3
+
+
 def test_pce_against_the_two_powers(runs):
     figures, path = runs["steady"]
     time, (vrec, iout, v1, i1, v2, i2, irec, icmp) = waves(path, 8)

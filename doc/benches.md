@@ -72,7 +72,7 @@ The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the
 
 ## Hand comparison
 
-`tests/test_bench_figures.py` runs both decks on the schematic netlist at typ_85 and 3.0 V with their waveforms written out, and recomputes the figures from the waveforms with numpy. The table holds the figures of its run on 2026-12-23 at commit 2e5a925, printed by `python3 -m pytest -s tests/test_bench_figures.py`.
+`tests/test_bench_figures.py` runs both decks on the schematic netlist at typ_85 and 3.0 V with their waveforms written out, and recomputes the figures from the waveforms with numpy. The table holds the figures of its run on 2026-12-23 with the decks of commit 2e5a925, printed by `python3 -m pytest -s tests/test_bench_figures.py`.
 
 | Figure | Printed by the deck | From the waveforms | Agreement asked |
 |---|---|---|---|
@@ -80,5 +80,6 @@ The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the
 | pce_pct | 80.888 % | 1.3380 mW over 1.6541 mW, 80.89 % | 1 % |
 | qrev_pct | 0.271 % | charges of the window, 0.271 % | 5 % |
 | t90_us | 0.9373 us | last upward crossing of 90 % of vrec_active, 0.9373 us | 5 ns |
+| VREC drift | not printed | mean of the window's last cycle less its first, -1.34 mV | within 2 mV, less than half of the 4.4 mV of the deck of commit 9304e62 |
 
-The other figures agree within the printed digits. VREC and the load current differ by 0.6 %, although VREC drifts by only about 1 mV across the window. The waveform's capacitor current comes from Gear's backward differences, and its trapezoidal integral does not close exactly. A copy of the deck with trapezoidal integration, run at the same point, gave a load current times RL 1.7 mV below its VREC, which its drift of 0.85 mV accounts for, and a PCE of 80.744 %. A factor of 2, a swapped meter, a window in the wrong place or a first crossing in place of the last would each show as a miss.
+The other figures agree within the printed digits. VREC and the load current differ by 0.6 %, although VREC falls by only 1.3 mV across the window (printed by the same test). The waveform's capacitor current comes from Gear's backward differences, and its trapezoidal integral does not close exactly. A copy of the deck with trapezoidal integration, run at the same point, gave a load current times RL 1.7 mV below its VREC, which the fall of 0.85 mV in its VREC from the start to the end of the window accounts for, and a PCE of 80.744 %. A factor of 2, a swapped meter, a window in the wrong place or a first crossing in place of the last would each show as a miss.
