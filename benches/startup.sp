@@ -13,7 +13,7 @@
 * Link state for v(ac1, ac2) = vfund sin(w0 t) across C2 and the block, from the phasors of the
 * link equations. The drive is dp sin - dq cos, and the coil currents and the C1 voltage are set at
 * t = 0 by sources that let go within 1 ps, so the overcoupled coils start in their steady state
-* instead of ringing up for twenty cycles.
+* instead of ringing up from rest.
 .param er={r2/req-x2*bsus} ei={x2/req+r2*bsus+r2/x2}
 .param dp={(rs+r1)*ei/xm+xm*(bsus+1/x2)} dq={(rs+r1)*er/xm+xm/req} dm={sqrt(dp*dp+dq*dq)}
 .param a0={vfund*dm} il1={-vfund*er/xm} il2={-vfund*(bsus+1/x2)} vc1={-x1*vfund*ei/xm}

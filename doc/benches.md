@@ -17,7 +17,7 @@ The meter at the load sits after the `vcmp` tap, so the output power excludes th
 
 ## Start point
 
-The link is overcoupled, so from rest its coils ring up for about twenty carrier cycles, and VREC then settles on CL over a few more. Both decks therefore start each run in the steady state that the link equations give for a sinusoidal v(ac1, ac2) of amplitude `vfund` across C2 and a block of input resistance `req` and susceptance `bsus`. The drive is `v(amplitude) (dp sin(w0 t) - dq cos(w0 t)) / dm`, phased so that v(ac1, ac2) crosses zero rising at t = 0. Three bench sources set the primary coil current, the secondary coil current and the C1 voltage of that steady state in the operating point and let go within 1 ps. A bench clamp of 10 A/V sets CL to `vstart` in the operating point and lets go after 0.01 cycles, so no deck carries an `.ic` line.
+The link is overcoupled, so from rest its coils ring up and beat for many carrier cycles before VREC settles on CL. Both decks therefore start each run in the steady state that the link equations give for a sinusoidal v(ac1, ac2) of amplitude `vfund` across C2 and a block of input resistance `req` and susceptance `bsus`. The drive is `v(amplitude) (dp sin(w0 t) - dq cos(w0 t)) / dm`, phased so that v(ac1, ac2) crosses zero rising at t = 0. Three bench sources set the primary coil current, the secondary coil current and the C1 voltage of that steady state in the operating point and let go within 1 ps. A bench clamp of 10 A/V sets CL to `vstart` in the operating point and lets go after 0.01 cycles, so no deck carries an `.ic` line.
 
 | Parameter | First guess | Meaning |
 |---|---|---|

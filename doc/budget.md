@@ -33,7 +33,7 @@ The 82 bench runs took 6,375 core-seconds before and 1,955 after. Four of the st
 
 ## Projection of the plan's full count
 
-At the medians of commit 2e5a925, the plan's 158 steady runs take 2,812 core-seconds and its 18 startup runs 760. The 6 model runs are not built yet and are counted at their 60 s cap, 360 core-seconds. Each of the five fault copies is rebuilt in 2.4 s by `make views`, and its DRC, LVS and extraction took 10 s in the run above, so the copies add about 65 core-seconds. The total of about 4,000 core-seconds is 8.3 minutes on 8 cores, and with the unit tests, the views and the checks of the block itself the whole CI run comes to about 10 minutes, against the 30 minutes that the bench issue asks for. On 2 cores the same count takes about 34 minutes of bench time, within the 60 minutes of CI.
+At the medians of commit 2e5a925, the plan's 158 steady runs take 2,812 core-seconds and its 18 startup runs 760. The 6 model runs are not built yet and are counted at their 60 s cap, 360 core-seconds. Each of the five fault copies is rebuilt in 2.4 s by `make views`, and its DRC, LVS and extraction took 10 s in the run above, so the copies add about 65 core-seconds. The total of about 4,000 core-seconds is 8.3 minutes on 8 cores, and with the unit tests, the views and the checks of the block itself the whole CI run comes to about 10 minutes, against the 30 minutes that the bench issue asks for. On 2 cores the same count takes about 33 minutes of bench time, within the 60 minutes of CI.
 
 ## Comparison of each change
 
@@ -73,7 +73,7 @@ The second change starts each run from the steady state of the link equations, s
 | t_end_us | 1.84379 us | 1.84379 us | 0.000 % |
 | t90_us | 1.01205 us | 1.01240 us | +0.03 % |
 
-Two figures fall outside the 0.5 % of a relative comparison, and both are written down here rather than held to it. `vin_err_pct` is the distance of the input peak from its target, and both decks hold it far inside the 1 % of the `drive` row, so it is compared in points. `ripple_mv` is the maximum less the minimum of VREC over the window, so it includes VREC's drift across the window. The committed deck's VREC fell by 4.7 mV from the first to the last cycle of its window and the new deck's by 0.7 mV. From the waveforms, the ripple within one cycle is 52.5 to 53.0 mV in the committed deck (its KLU copy) and 52.9 to 53.1 mV in the new one, so the 4.5 mV between the printed figures is the drift that the new deck no longer has.
+Two figures fall outside the 0.5 % of a relative comparison, and both are written down here rather than held to it. `vin_err_pct` is the distance of the input peak from its target, and both decks hold it far inside the 1 % of the `drive` row, so it is compared in points. `ripple_mv` is the maximum less the minimum of VREC over the window, so it includes VREC's drift across the window. The committed deck's VREC fell by 4.7 mV from the first to the last cycle of its window and the new deck's by 0.7 mV. From the waveforms, the ripple within one cycle is 52.55 to 53.05 mV in the committed deck (its KLU copy) and 52.85 to 53.05 mV in the new one, so the 4.5 mV between the printed figures is the drift that the new deck no longer has.
 
 The new deck and the KLU copy of the committed deck, each with v(vrec) written out, also ran at eight points, eight runs at a time on the 8 cores. The differences are against the committed deck's figures in the clean-clone run of commit 9304e62, and the committed deck's drifts and times come from its KLU copy, whose figures equal it as the first table shows. The drift is the mean of v(vrec) over the last cycle of the window less that over the first.
 
