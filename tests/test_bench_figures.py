@@ -66,7 +66,7 @@ def test_vrec_against_load_current(runs):
 # 38, let VREC drift by 4.4 mV across its window at this point. The start point from the link
 # phasors and two probes must keep the drift at less than half of that.
 def test_vrec_drift_across_the_window(runs):
-    figures, path = runs["steady"]
+    _figures, path = runs["steady"]
     time, (vrec, *_rest) = waves(path, 8)
     start, stop = WINDOW
     first = window(time, vrec, start, start + PERIOD)
