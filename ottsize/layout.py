@@ -420,6 +420,11 @@ class Mos:
         exits = ["gate" if k % 2 == 0 else "source" for k in range(nf + 1)]
         return Mos(name, device, finger, l, nf, nets, exits, gate, **more)
 
+    @staticmethod
+    def capacitor(name, device, finger, l, nf, gate, body):
+        """A MOS capacitor: every column on the body net, and all of them leave on the source side."""
+        return Mos(name, device, finger, l, nf, [body] * (nf + 1), ["source"] * (nf + 1), gate)
+
     def kit_params(self, rules):
         via = 100 if self.w >= rules["device"]["kit_via_finger"] - 1e-9 else 0
         params = {"w": fmt(self.w), "l": fmt(self.l), "m": 1, "nf": self.nf, "guard": int(self.guard),
@@ -545,8 +550,8 @@ def gate_strip(geometry, mos):
 # rows of devices in one tap ring
 
 class Row:
-    def __init__(self, kind, devices, flip=False, ties=("source",)):
-        self.kind, self.devices, self.flip, self.ties = kind, devices, flip, ties
+    def __init__(self, kind, devices, flip=False, ties=("source",), align="left"):
+        self.kind, self.devices, self.flip, self.ties, self.align = kind, devices, flip, ties, align
         self.places = {}
 
     def layout(self, rules, geometry):
@@ -709,10 +714,10 @@ def draw_resistor(cell, rules, geometry, bars, ends, x0, y_pins):
 # the subcells
 
 def pair_units(sizes):
-    """The input pair of rect_cmp as units of one size in a row, with the input device XMN2 in the middle
-    and the diode XMN1 split evenly on both sides, so that both share one centroid, and a dummy at each end.
-    The fingers are split in halves where an end would otherwise take an odd share and the halves stay in
-    the model's width range."""
+    """The diode XMN1 and the input XMN2 of rect_cmp as units of one size in a row, common-centroid, with a
+    dummy at each end. The device with an even number of units is split evenly on both sides of the other,
+    the diode first. Fingers are halved where both counts would otherwise be odd and the halves stay in the
+    model's width range."""
     finger, l, ng_input = fingers(sizes, "rect_cmp", "XMN2")
     diode_finger, diode_l, ng_diode = fingers(sizes, "rect_cmp", "XMN1")
     if nm(diode_finger) != nm(finger) or nm(diode_l) != nm(l):
@@ -720,8 +725,14 @@ def pair_units(sizes):
     unit, diode_count, input_count = finger, ng_diode, ng_input
     if ng_diode % 2 and finger / 2 >= sizes_file.FINGER_WIDTH[0] - 1e-9 and nm(finger / 2) * 2 == nm(finger):
         unit, diode_count, input_count = finger / 2, 2 * ng_diode, 2 * ng_input
-    order = ["XMN1"] * (diode_count // 2) + ["XMN2"] * input_count + ["XMN1"] * (diode_count - diode_count // 2)
-    nets = {"XMN1": ("nr", "nr", "vss"), "XMN2": ("out", "nr", "in")}
+    if diode_count % 2 == 0:
+        order = ["XMN1"] * (diode_count // 2) + ["XMN2"] * input_count + ["XMN1"] * (diode_count // 2)
+    elif input_count % 2 == 0:
+        order = ["XMN2"] * (input_count // 2) + ["XMN1"] * diode_count + ["XMN2"] * (input_count // 2)
+    else:
+        raise LayoutError(f"rect_cmp: XMN1 and XMN2 take {diode_count} and {input_count} units of {fmt(unit)} um, "
+                          f"both odd, so the pair cannot be common-centroid")
+    nets = {"XMN1": ("nr", "nr", "vss"), "XMN2": ("hx", "nr", "in")}
     units, seen = [], defaultdict(int)
     for name in ["XDUM1", *order, "XDUM2"]:
         if name.startswith("XDUM"):
@@ -735,18 +746,37 @@ def pair_units(sizes):
 
 
 def cmp_rows(sizes):
-    units = pair_units(sizes)
-    for name, (drain, gate) in {"XMN3": ("o1", "out"), "XMN4": ("o2", "o1"), "XMN5": ("gate", "o2")}.items():
-        units.append(Mos.transistor(name, "sg13_hv_nmos", *fingers(sizes, "rect_cmp", name), drain, gate, "vss"))
-    n_row = Row("n", units)
+    """Bottom to top: the pair with the two MOS capacitors, the other NMOS, the PMOS. Every NMOS has its
+    source below it, so the drains and gates of the pair row meet the sources of the row above in one
+    channel, and the drains and gates of that row and of the PMOS row meet in the next."""
+    def size(name):
+        return fingers(sizes, "rect_cmp", name)
 
-    # the output mirror is mirror_units unit fingers beside the reference; LVS merges them
+    def nmos(name, drain, gate, source):
+        return Mos.transistor(name, "sg13_hv_nmos", *size(name), drain, gate, source)
+
+    def capacitor(name, gate):
+        return Mos.capacitor(name, "sg13_hv_nmos", *size(name), gate, "vss")
+
+    pair_row = Row("n", [capacitor("XMN17", "nh"), capacitor("XMN16", "nr"), *pair_units(sizes)], align="right")
+
+    # right-aligned, so that XMN8 sits between the pair below and the first inverter above; XMN7 has in on its
+    # drain side, which keeps ax in the channel below with XMN9's source
+    n_row = Row("n", [
+        nmos("XMN6", "nh", "nh", "nr"), nmos("XMN7", "in", "nh", "ax"), nmos("XMN9", "out", "arm", "ax"),
+        nmos("XMN8", "out", "o1", "hx"), nmos("XMN3", "o1", "out", "vss"), nmos("XMN4", "o2", "o1", "vss"),
+        nmos("XMN5", "gate", "o2", "vss"), nmos("XMN10", "d", "o2", "vss"), capacitor("XMN11", "d"),
+        nmos("XMN13", "arm", "d", "vss"), nmos("XMN14", "arm", "armb", "vss"), nmos("XMN15", "armb", "arm", "vss"),
+        nmos("XMN12", "armb", "in", "vss")], align="right")
+
+    # the load XMP2 is mirror_units unit fingers of one kit cell beside the reference; LVS merges them
     p_units = []
-    for name, (drain, gate) in {"XMP1": ("nr", "pb"), "XMP2": ("out", "pb"), "XMP3": ("o1", "out"),
-                                "XMP4": ("o2", "o1"), "XMP5": ("gate", "o2")}.items():
-        p_units.append(Mos.transistor(name, "sg13_hv_pmos", *fingers(sizes, "rect_cmp", name), drain, gate, "vcmp"))
+    for name, (drain, gate) in {"XMP1": ("nh", "pb"), "XMP2": ("out", "pb"), "XMP3": ("o1", "out"),
+                                "XMP4": ("o2", "o1"), "XMP5": ("gate", "o2"), "XMP6": ("d", "o2"),
+                                "XMP7": ("arm", "armb"), "XMP8": ("armb", "arm")}.items():
+        p_units.append(Mos.transistor(name, "sg13_hv_pmos", *size(name), drain, gate, "vcmp"))
     p_row = Row("p", p_units, flip=True)
-    return [n_row, p_row]
+    return [pair_row, n_row, p_row]
 
 
 def bias_rows(sizes):
@@ -772,16 +802,19 @@ def bias_rows(sizes):
 
 
 def build_rows_cell(name, rows, rules, geometry, ports, channel_nets, resistor=None):
-    """A cell of rows with channels below, between and above them, and a metal3 riser for each port from its
-    track to the top edge, left of the rows. Returns the Cell with .box and .ports."""
+    """A cell of rows with channels below, between and above them. channel_nets names the tracks of each
+    channel, bottom to top. Left of the rows, a metal3 riser joins the tracks of a net that lies in more than
+    one channel, and the riser of a port runs on from its lowest track to the top edge. Returns the Cell with
+    .box and .ports."""
     cell = Cell(name)
     cell.port_order = list(ports)
-    for row in rows:
-        row.layout(rules, geometry)
-    shifts = [-row.extent.x1 for row in rows]
-    rows_right = max(row.extent.x2 + shift for row, shift in zip(rows, shifts))
+    widths = [row.layout(rules, geometry).extent.width for row in rows]
+    shifts = [-row.extent.x1 + (max(widths) - width if row.align == "right" else 0) for row, width in zip(rows, widths)]
+    rows_right = max(widths)
     edge = rules.length("channel", "edge")
-    risers = {net: -(edge + 600 * (k + 1)) for k, net in enumerate(ports)}
+    nets = dict.fromkeys(net for listed in channel_nets for net in listed)
+    links = [net for net in nets if net not in ports and sum(net in listed for listed in channel_nets) > 1]
+    risers = {net: -(edge + 600 * (k + 1)) for k, net in enumerate([*links, *ports])}
     x_res = rows_right + 1500
 
     # a dry run at y = 0 tells each channel its pins
@@ -793,6 +826,7 @@ def build_rows_cell(name, rows, rules, geometry, ports, channel_nets, resistor=N
         above = [p for p in dry[k] if p.side == "down"] if k < len(rows) else []
         below = [p for p in dry[k - 1] if p.side == "up"] if k > 0 else []
         channels.append(Channel(rules, above + (dry_res if k == 0 else []), below, channel_nets[k]))
+    check_channels(name, channels, channel_nets, ports)
 
     # channel 0, row 0, channel 1, row 1, ... from y = 0
     y, ys, pins = 0, [], []
@@ -811,28 +845,36 @@ def build_rows_cell(name, rows, rules, geometry, ports, channel_nets, resistor=N
     for k, channel in enumerate(channels):
         channel.above = ([p for p in pins[k] if p.side == "down"] if k < len(rows) else []) + (res_pins if k == 0 else [])
         channel.below = [p for p in pins[k - 1] if p.side == "up"] if k > 0 else []
-        channel.draw(cell, ys[k], {net: x for net, x in risers.items() if channel_of(channel_nets, net) == k})
+        channel.draw(cell, ys[k], {net: x for net, x in risers.items() if net in channel_nets[k]})
     for net, x in risers.items():
-        k = channel_of(channel_nets, net)
-        y = channels[k].track_y(net, ys[k])
-        cell.paint("metal3", vertical_wire(x, y - PAD, y_top))
-        cell.paint("via3", via_area(x, y))
-        cell.ports[net] = Pin(net, x, y_top, "up", WIRE)
-        cell.label(net, "metal3", vertical_wire(x, y_top - 300, y_top))
+        tracks = [channels[k].track_y(net, ys[k]) for k in range(len(channels)) if net in channel_nets[k]]
+        cell.paint("metal3", vertical_wire(x, min(tracks) - PAD, y_top if net in ports else max(tracks) + PAD))
+        for y in tracks:
+            cell.paint("via3", via_area(x, y))
+        if net in ports:
+            cell.ports[net] = Pin(net, x, y_top, "up", WIRE)
+            cell.label(net, "metal3", vertical_wire(x, y_top - 300, y_top))
     cell.box = Box(min(risers.values()) - 300, 0, right + edge, y_top)
     return cell
 
 
-def channel_of(channel_nets, net):
-    for k, nets in enumerate(channel_nets):
-        if net in nets:
-            return k
-    raise LayoutError(f"port {net} has no channel")
+def check_channels(name, channels, channel_nets, ports):
+    """Each channel's list holds exactly the nets of its pins, and each port lies in a channel."""
+    for k, (channel, listed) in enumerate(zip(channels, channel_nets)):
+        used = {pin.net for pin in channel.above + channel.below}
+        if set(listed) != used:
+            raise LayoutError(f"{name}: channel {k} lists {sorted(listed)}, but its pins are on {sorted(used)}")
+    for net in ports:
+        if not any(net in nets for nets in channel_nets):
+            raise LayoutError(f"{name}: port {net} has no channel")
 
 
 def build_cmp(sizes, rules, geometry):
     rows = cmp_rows(sizes)
-    channel_nets = [["vss", "in"], ["nr", "out", "o1", "o2", "gate", "pb"], ["vcmp"]]
+    # Below the PMOS row, in takes the lowest track and nh and pb the two highest, so that the references and
+    # the bias lie beside vss, each other or a free stretch of track, away from the coil terminal.
+    channel_nets = [["vss", "in"], ["hx", "vss", "nr", "nh", "ax"],
+                    ["in", "gate", "d", "armb", "arm", "o2", "out", "o1", "nh", "pb"], ["vcmp"]]
     return build_rows_cell("rect_cmp", rows, rules, geometry, ["in", "vcmp", "pb", "gate", "vss"], channel_nets)
 
 
@@ -1051,7 +1093,7 @@ def build(sizes, rules, geometry):
     below = [dataclasses.replace(pin, y=cells_top) for pin in below]
 
     # the channel between the row and the switch block, which sits above it, centred
-    channel = Channel(rules, [], below, ["vss", "vcmp", "pb", "ac1", "gn1", "ac2", "gn2"])
+    channel = Channel(rules, [], below, ["pb", "vcmp", "vss", "ac1", "gn1", "ac2", "gn2"])
     dx = (row_width - block_box.width) // 2 - block_box.x1
     dy = cells_top + channel.height - block_box.y1
     merge(top, block, dx, dy)

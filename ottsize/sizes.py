@@ -15,13 +15,25 @@ INSTANCES = {
     },
     "rect_cmp": {
         "mirror": ["XMP1"],
-        "input": ["XMN2"],
+        "level_shift": ["XMN6"],
+        "turn_on": ["XMN7"],
+        "hold_enable": ["XMN8"],
+        "arm_enable": ["XMN9"],
         "inverter1_p": ["XMP3"],
         "inverter1_n": ["XMN3"],
         "inverter2_p": ["XMP4"],
         "inverter2_n": ["XMN4"],
         "driver_p": ["XMP5"],
         "driver_n": ["XMN5"],
+        "timer_p": ["XMP6"],
+        "timer_n": ["XMN10"],
+        "timer_cap": ["XMN11"],
+        "arm_set": ["XMN12"],
+        "arm_reset": ["XMN13"],
+        "latch_p": ["XMP7", "XMP8"],
+        "latch_n": ["XMN14", "XMN15"],
+        "reference_cap": ["XMN16"],
+        "shift_cap": ["XMN17"],
     },
     "rect_bias": {
         "mirror_p": ["XMP1", "XMP2"],
@@ -138,11 +150,14 @@ class Sizes:
         comparator = self.data.get("rect_cmp", {})
         self.mirror_units = self._number("rect_cmp", comparator, "mirror_units", int)
         self.diode_units = self._number("rect_cmp", comparator, "diode_units", int)
-        self.offset_ratio = self.mirror_units * self.diode_units
+        self.input_units = self._number("rect_cmp", comparator, "input_units", int)
+        self.offset_ratio = self.mirror_units * self.diode_units / self.input_units
         _, device, w, l, ng = self._mos("rect_cmp", "mirror", self.mirror_units)
         devices.append(Device("rect_cmp", "XMP2", device, w, l, ng))
-        _, device, w, l, ng = self._mos("rect_cmp", "input", self.diode_units)
+        _, device, w, l, ng = self._mos("rect_cmp", "pair", self.diode_units)
         devices.append(Device("rect_cmp", "XMN1", device, w, l, ng))
+        _, device, w, l, ng = self._mos("rect_cmp", "pair", self.input_units)
+        devices.append(Device("rect_cmp", "XMN2", device, w, l, ng))
 
         entry, device, w, l, ng = self._mos("rect_bias", "startup_pullup")
         stack = self._number("rect_bias.startup_pullup", entry, "stack", int)

@@ -194,6 +194,108 @@ def test_via_stacks_from_below_need_room():
     layout.Channel(rules, [], [close[0], layout.Pin("vcmp", 510, 0, "up", 300)])
 
 
+def test_channel_lists_match_their_pins():
+    rules = layout.Rules()
+    pins = [layout.Pin("hx", 0, 0, "down", 300), layout.Pin("nr", 1000, 0, "down", 300)]
+    channel = layout.Channel(rules, pins, [])
+    layout.check_channels("rect_cmp", [channel], [["hx", "nr"]], ["nr"])
+    with pytest.raises(layout.LayoutError, match="channel 0 lists"):
+        layout.check_channels("rect_cmp", [channel], [["hx"]], [])
+    with pytest.raises(layout.LayoutError, match="channel 0 lists"):
+        layout.check_channels("rect_cmp", [channel], [["hx", "nr", "out"]], [])
+    with pytest.raises(layout.LayoutError, match="port gate has no channel"):
+        layout.check_channels("rect_cmp", [channel], [["hx", "nr"]], ["gate"])
+
+
+# Tracks one pitch apart couple most. The bias pb and the references nr and nh may lie there only beside
+# nets that hold still in steady operation, and a neighbour counts only where the two tracks overlap.
+STILL = {"vss", "vcmp", "pb", "nb", "nr", "nh"}
+
+
+def swinging_neighbours(tracks, nets=("pb", "nr", "nh")):
+    found = []
+    for k, (net, start, end) in enumerate(tracks):
+        if net in nets:
+            for other, other_start, other_end in tracks[max(k - 1, 0):k] + tracks[k + 1:k + 2]:
+                if other not in STILL and other_start < end and start < other_end:
+                    found.append((net, other))
+    return found
+
+
+@pytest.mark.parametrize("tracks, found", [
+    ([("ac1", 0, 1000), ("pb", 999, 2000)], [("pb", "ac1")]),
+    ([("ac1", 0, 1000), ("pb", 1000, 2000)], []),
+    ([("nh", 0, 2000), ("in", 1500, 3000), ("vss", 0, 3000)], [("nh", "in")]),
+    ([("nh", 0, 2000), ("o1", 2500, 3000), ("out", 0, 3000)], []),
+    ([("vss", 0, 3000), ("nr", 0, 3000), ("vcmp", 0, 3000), ("pb", 0, 3000), ("nb", 0, 3000)], []),
+])
+def test_swinging_neighbours(tracks, found):
+    assert swinging_neighbours(tracks) == found
+
+
+# the comparator's rows and its input pair
+
+def base_name(mos):
+    return mos.name.split("_")[0]
+
+
+def test_cmp_rows_hold_the_devices_of_the_sizes_file():
+    loaded = sizes.load(SIZES)
+    drawn = [mos for row in layout.cmp_rows(loaded) for mos in row.devices]
+    names = [base_name(mos) for mos in drawn]
+    assert set(names) == {device.name for device in loaded.cell("rect_cmp")} | {"XDUM1", "XDUM2"}
+    assert names.count("XDUM1") == names.count("XDUM2") == 1
+    widths = defaultdict(float)
+    for mos in drawn:
+        if base_name(mos).startswith("XDUM"):
+            continue
+        device = loaded.device("rect_cmp", base_name(mos))
+        assert (mos.device, mos.l) == (device.device, device.l), mos.name
+        widths[device.name] += mos.w * mos.nf
+    for device in loaded.cell("rect_cmp"):
+        assert widths[device.name] == pytest.approx(device.w), device.name
+
+
+def pair_sizes(diode_units, input_units, width):
+    data = design_data()
+    data["rect_cmp"] |= {"diode_units": diode_units, "input_units": input_units}
+    data["rect_cmp"]["pair"] = dict(data["rect_cmp"]["pair"], w=width, ng=1)
+    return sizes.Sizes(data)
+
+
+def centroids(units):
+    """The mean place, in units, of XMN1 and of XMN2 in the pair's row."""
+    places = defaultdict(list)
+    for k, mos in enumerate(units):
+        places[base_name(mos)].append(k)
+    return {name: sum(ks) / len(ks) for name, ks in places.items()}
+
+
+@pytest.mark.parametrize("diode_units, input_units, width, order", [
+    (1, 2, 2.0, "ABBBBA"),      # the design: fingers halved, the diode on both sides
+    (2, 1, 2.0, "ABA"),
+    (1, 1, 0.6, "ABBA"),        # halves of 0.3 um, the narrowest finger
+    (1, 2, 0.59, "BAB"),        # halves would be under 0.3 um, so the input goes on both sides
+    (1, 2, 0.605, "BAB"),       # halves would be off the 5 nm grid
+    (3, 2, 2.0, "AAABBBBAAA"),
+])
+def test_pair_is_common_centroid_with_dummies(diode_units, input_units, width, order):
+    units = layout.pair_units(pair_sizes(diode_units, input_units, width))
+    assert [base_name(mos) for mos in (units[0], units[-1])] == ["XDUM1", "XDUM2"]
+    letters = "".join("A" if base_name(mos) == "XMN1" else "B" for mos in units[1:-1])
+    assert letters == order
+    found = centroids(units)
+    assert found["XMN1"] == found["XMN2"]
+    assert len({mos.w for mos in units}) == 1
+
+
+def test_pair_with_odd_unit_counts_that_cannot_be_halved_fails():
+    with pytest.raises(layout.LayoutError, match="cannot be common-centroid"):
+        layout.pair_units(pair_sizes(1, 1, 0.59))
+    with pytest.raises(layout.LayoutError, match="cannot be common-centroid"):
+        layout.pair_units(pair_sizes(3, 1, 0.5))
+
+
 def test_read_mag(tmp_path):
     path = tmp_path / "cell.mag"
     path.write_text("magic\ntech ihp-sg13g2\nmagscale 1 2\n<< checkpaint >>\nrect -9 -9 9 9\n"
@@ -216,13 +318,54 @@ def drawn_devices(tcl):
     return cells
 
 
-@pytest.mark.skipif(not shutil.which("magic") or not Path(os.environ.get("PDK_ROOT", "/opt/pdk"), layout.MAGICRC).is_file(),
-                    reason="needs Magic and the kit")
-def test_layout_holds_the_sizes_of_the_file(tmp_path):
-    lines = []
-    area = layout.generate(SIZES, tmp_path, log=lines.append)
+def drawn_places(tcl, cell):
+    """{instance: (x, y)} of the devices of one cell in the written Tcl."""
+    places, current = {}, None
+    for line in tcl.splitlines():
+        if line.startswith("start_cell "):
+            current = line.split()[1]
+        elif line.startswith("draw_device ") and current == cell:
+            words = line.split()
+            places[words[1]] = (float(words[4]), float(words[5]))
+    return places
+
+
+needs_magic = pytest.mark.skipif(
+    not shutil.which("magic") or not Path(os.environ.get("PDK_ROOT", "/opt/pdk"), layout.MAGICRC).is_file(),
+    reason="needs Magic and the kit")
+
+
+def drawn_tracks(channel, ports):
+    """[(net, x1, x2)] of a channel's metal4 tracks, bottom to top, as Channel.draw paints them."""
+    xs = defaultdict(list)
+    for pin in channel.above + channel.below:
+        xs[pin.net].append(pin.x)
+    for net, x in (ports or {}).items():
+        xs[net].append(x)
+    return [(net, min(xs[net]) - layout.PAD, max(xs[net]) + layout.PAD) for net in channel.nets]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("layout")
+    lines, channels = [], []
+    draw = layout.Channel.draw
+
+    def recording_draw(channel, cell, y0, ports=None):
+        channels.append((cell.name, drawn_tracks(channel, ports)))
+        return draw(channel, cell, y0, ports)
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(layout.Channel, "draw", recording_draw)
+        area = layout.generate(SIZES, folder, log=lines.append)
+    return folder, lines, area, channels
+
+
+@needs_magic
+def test_layout_holds_the_sizes_of_the_file(built):
+    folder, lines, area, _channels = built
     loaded = sizes.load(SIZES)
-    drawn = drawn_devices((tmp_path / "rectifier.tcl").read_text())
+    drawn = drawn_devices((folder / "rectifier.tcl").read_text())
     totals = defaultdict(float)
     for cell, devices in drawn.items():
         for name, params in devices.items():
@@ -252,12 +395,37 @@ def test_layout_holds_the_sizes_of_the_file(tmp_path):
 
     import klayout.db as db
     gds = db.Layout()
-    gds.read(str(tmp_path / "rectifier.gds"))
+    gds.read(str(folder / "rectifier.gds"))
     top = gds.cell("rectifier")
     texts = {shape.text.string for layer in gds.layer_indexes() for shape in top.shapes(layer).each(db.Shapes.STexts)}
     assert set(layout.PORTS) <= texts
     flat = lambda number: db.Region(top.begin_shapes_rec(gds.layer(number, 0)))
     assert (flat(128) - flat(111)).is_empty()
-    assert (tmp_path / "rect_cmp.mag").is_file() and (tmp_path / "rect_bias.mag").is_file()
+    assert (folder / "rect_cmp.mag").is_file() and (folder / "rect_bias.mag").is_file()
     assert any("drain strap (ac1): metal3 4 um wide" in line for line in lines)
     assert 0 < area <= 50000
+
+
+@needs_magic
+def test_drawn_pair_is_common_centroid(built):
+    folder, lines, _area, _channels = built
+    places = drawn_places((folder / "rectifier.tcl").read_text(), "rect_cmp")
+    y = places["XDUM1"][1]
+    row = [name for name, (x, y_name) in sorted(places.items(), key=lambda item: item[1][0]) if y_name == y]
+    pair = row[row.index("XDUM1"):row.index("XDUM2") + 1]
+    units = [name for name in places if name.startswith(("XMN1_", "XMN2_"))]
+    assert sorted(pair[1:-1]) == sorted(units)
+    centre = {base: sum(places[name][0] for name in units if name.startswith(base + "_")) /
+              sum(name.startswith(base + "_") for name in units) for base in ("XMN1", "XMN2")}
+    assert centre["XMN1"] == pytest.approx(centre["XMN2"], abs=0.001)
+    assert any(line.startswith("rect_cmp input pair: XDUM1 ") for line in lines)
+
+
+@needs_magic
+def test_bias_and_references_lie_beside_still_nets(built):
+    *_rest, channels = built
+    assert {name for name, _ in channels} == {"rect_cmp", "rect_bias", "rectifier"}
+    nets = {(name, net) for name, tracks in channels for net, _start, _end in tracks}
+    assert {("rect_cmp", "nr"), ("rect_cmp", "nh"), ("rect_cmp", "pb"), ("rectifier", "pb")} <= nets
+    for name, tracks in channels:
+        assert swinging_neighbours(tracks) == [], (name, [net for net, _start, _end in tracks])

@@ -12,22 +12,41 @@ Below the switch block, one row holds XMH1, XC1, XB, XC2 and XMH2, and a channel
 
 | Cell | Rows, bottom to top | Beside the rows |
 |---|---|---|
-| rect_cmp | NMOS: dummy, diode XMN1 and input XMN2 as A A A B B A A A, dummy, XMN3, XMN4, XMN5; PMOS: XMP1, XMP2, XMP3, XMP4, XMP5 | |
+| rect_cmp | pair row: XMN17, XMN16, dummy, XMN1 and XMN2 (A B B B B A with the present sizes), dummy; NMOS row: XMN6, XMN7, XMN9, XMN8, XMN3, XMN4, XMN5, XMN10, XMN11, XMN13, XMN14, XMN15, XMN12; PMOS row: XMP1 to XMP8 | |
 | rect_bias | NMOS: XMN1, XMN2, XMS1, XMS2; PMOS: XMP1, XMP2, the start-up stack | the rppd bars |
 
-Each row of a subcell lies in one tap ring, the PMOS row in one n-well. The input pair is cut into units of one size: the input device XMN2 sits in the middle and the diode XMN1, which is diode_units times as wide, is split evenly on both sides, so that both share one centroid. Fingers are split in halves where an end would otherwise take an odd share and the halves stay at least 0.3 um wide. The dummies at both ends have drain, gate, source and body on vss, and LVS drops them. The output mirror XMP2 is mirror_units unit fingers of one kit cell beside XMP1. The start-up stack is one diffusion with one finger for each of its devices. The resistor is `segments` straight rppd bars with `bar 0`, joined head to head on metal1.
+Each row of a subcell lies in one tap ring, the PMOS row in one n-well, and channels of metal4 tracks lie below, between and above the rows. The NMOS rows have their sources on the lower side and the PMOS row on the upper side, so the drains and gates of a row meet the sources of the row above, or the drains and gates of the PMOS row, in the channel between them. XMN7 is drawn with in on its drain side, which keeps ax in the channel above the pair row beside XMN9's source. The two upper rows of rect_cmp are right-aligned, so that XMN8 lies between the pair below it and the first inverter above it.
+
+The tracks of each channel lie in a fixed order, one pitch apart.
+
+| Cell | Channel | Tracks, bottom to top |
+|---|---|---|
+| rect_cmp | below the pair row | vss, in |
+| rect_cmp | above the pair row | hx, vss, nr, nh, ax |
+| rect_cmp | below the PMOS row | in, gate, d, armb, arm, o2, out, o1, nh, pb |
+| rect_cmp | above the PMOS row | vcmp |
+| rect_bias | below the NMOS row | vss, ns |
+| rect_bias | between the rows | pb, nb, st, vss |
+| rect_bias | above the PMOS row | vcmp |
+| rectifier | between the row of subcells and the switch block | pb, vcmp, vss, ac1, gn1, ac2, gn2 |
+
+The order keeps the bias line pb and the references nr and nh beside nets that hold still and away from the coil terminals, whose swing would couple into them. Wherever one of them overlaps the track one pitch away, that track carries vss, vcmp, nb, pb, nr or nh. Below the PMOS row of rect_cmp, in takes the lowest track and nh and pb the two highest. There nh runs beside pb, and the o1 track below it begins only past the end of nh, so its nearest neighbour on that side is out, two pitches down. Above the pair row, nr runs beside vss and nh has no track one pitch away along its length. In the channel of the top cell, pb takes the lowest track beside vcmp, and vcmp and vss lie between it and ac1.
+
+A net that lies in two channels is joined by a metal3 riser left of the rows, and the riser of a port continues to the top edge of the cell, where the channel of the top cell takes it. In rect_cmp these are the ports in and vss and the reference nh. XMN17 sits in the pair row with its gate on nh, which keeps the NMOS row as low as its tallest transistor. The generator stops when a channel's list of nets differs from the nets of the pins that reach it.
+
+The diode XMN1 and the input XMN2 are `diode_units` and `input_units` units of the sizes file's `pair`, cut into units of one size. The device with an even number of units is split evenly on both sides of the other, the diode first, so that both share one centroid. Fingers are halved where both counts would otherwise be odd and the halves stay at least 0.3 um wide and on the 5 nm grid. A pair whose counts are still both odd stops the generator. The dummies at both ends have drain, gate, source and body on vss, and LVS drops them. The MOS capacitors XMN16, XMN17 and XMN11 are drawn as transistors with every column on vss. The load XMP2 is mirror_units unit fingers of one kit cell beside XMP1. The start-up stack is one diffusion with one finger for each of its devices. The resistor is `segments` straight rppd bars with `bar 0`, joined head to head on metal1.
 
 ## Building
 
     python3 -m ottsize.layout design/rectifier.sizes.toml build/layout
 
-The generator first draws each kit cell once in a scratch cell (`build/layout/probe/`) and reads its geometry back, then writes `build/layout/rectifier.tcl` and runs it. Magic writes `rectifier.mag`, `rect_cmp.mag`, `rect_bias.mag` and the kit cells with `writeall force`, and `rectifier.gds`. The generator then adds EXTBlock (111/0) over the poly of each rppd cell, since Magic writes rppd without it, and prints the widths that it chose for the switch current, the area and its run time. A build takes about 2 s.
+The generator first draws each kit cell once in a scratch cell (`build/layout/probe/`) and reads its geometry back, then writes `build/layout/rectifier.tcl` and runs it. Magic writes `rectifier.mag`, `rect_cmp.mag`, `rect_bias.mag` and the kit cells with `writeall force`, and `rectifier.gds`. The generator then adds EXTBlock (111/0) over the poly of each rppd cell, since Magic writes rppd without it, and prints the widths that it chose for the switch current, the area and its run time. A build takes about 3 s.
 
 It exits non-zero with the reason when the sizes file is missing or garbled, when a size lies outside the model range or off the 5 nm grid, when Magic or the kit's start-up file is missing, or when a Magic run fails.
 
 ## Wiring for the switch current
 
-`layout/rules.toml` holds the current of each switch path (8 mA peak, 3 mA rms) and the current densities of the SG13G2 process specification rev 1.2, section 2.15. The larger of the two currents sets every width.
+`layout/rules.toml` holds the current of each switch path (8 mA peak, 3 mA rms) and the current densities of the SG13G2 process specification, section 2.15. The larger of the two currents sets every width.
 
 | Wire | Layer | Width |
 |---|---|---|
@@ -53,7 +72,7 @@ The p substrate is tied only to vss.
 |---|---|
 | metal1 | the kit's cells, tap rings, gate rows |
 | metal2 | gate tabs and switch gate strips, the kit's column vias |
-| metal3 | stubs from the devices, straps, risers of the subcell ports |
+| metal3 | stubs from the devices, straps, risers of the subcell ports and of nets in two channels |
 | metal4 | channel tracks, the XMP1 gate crossing |
 | metal5 | stubs that come up into a channel from the row below |
 
