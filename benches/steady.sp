@@ -63,8 +63,10 @@ vstep step 0 {tmax}
 
 * Gear integration, because trapezoidal ringing in the meter currents adds to the reverse charge.
 * The step study of doc/budget.md chose it with the 0.25 ns step. KLU halves the run time with the
-* same figures, but cannot run a deck with .ic.
-.options method=gear klu
+* same figures, but cannot run a deck with .ic. The operating point of the extracted Rectifier v1
+* failed in some runs with the nodes of its bias resistor segments running away, and a shunt of
+* 10 Gohm from every node to ground with a gmin of 1 nS holds them.
+.options method=gear klu gmin=1e-9 rshunt=1e10
 .tran {tmax} {3*tper} 0 {tmax}
 
 .control
@@ -154,6 +156,75 @@ meas tran power_load avg pload from=$&start to=$&finish
 meas tran power_input avg pinput from=$&start to=$&finish
 meas tran current_cmp avg i(vmcmp) from=$&start to=$&finish
 
+* switch turn-ons and turn-on lag
+* Each gate rise through half of vcmp is paired with the first falling zero crossing of its terminal
+* after the terminal last rose through half of vcmp, so a terminal that dips through zero again in
+* the same half cycle keeps its first crossing, and a rise before that crossing is a lead. Events
+* are interpolated between samples, and a sample without an event sits at never with a divisor of 1,
+* since a division by zero is an ngspice error.
+let never = 1
+let last = length(time) - 2
+let time_before = time[0,$&last]
+let time_after = time[1,$&last+1]
+let interval = time_after - time_before
+let samples = length(time_before)
+let most = 0
+let fewest = 10
+let latest = -never
+let strays = 0
+foreach side 1 2
+  let gate = v(xdut.gn$side) - v(pincmp)/2
+  let arm = v(pin$side) - v(pincmp)/2
+  let terminal = v(pin$side)
+  let gate_before = gate[0,$&last]
+  let gate_after = gate[1,$&last+1]
+  let arm_before = arm[0,$&last]
+  let arm_after = arm[1,$&last+1]
+  let terminal_before = terminal[0,$&last]
+  let terminal_after = terminal[1,$&last+1]
+  let rise = (gate_before le 0) and (gate_after gt 0)
+  let armed = (arm_before le 0) and (arm_after gt 0)
+  let fall = (terminal_before gt 0) and (terminal_after le 0)
+  let rise_time = time_before - gate_before*interval/(rise*(gate_after - gate_before) + 1 - rise)
+  let rise_time = rise*rise_time + (1 - rise)*never
+  let arm_time = time_before - arm_before*interval/(armed*(arm_after - arm_before) + 1 - armed)
+  let arm_time = armed*arm_time + (1 - armed)*never
+  let fall_time = time_before + terminal_before*interval/(fall*(terminal_before - terminal_after) + 1 - fall)
+  let fall_time = fall*fall_time + (1 - fall)*never
+
+  * rises in each cycle
+  let k = 0
+  while k < 10
+    let ta = start + k*cycle
+    let tb = ta + cycle
+    let count = nint(samples*mean((rise_time ge ta) and (rise_time lt tb)))
+    let most = most + (count - most)*(count gt most)
+    let fewest = fewest + (count - fewest)*(count lt fewest)
+    let k = k + 1
+  end
+
+  * crossing paired with each rise
+  let pair = 0*time_before + never
+  let arm_at = vecmin(arm_time)
+  while arm_at < finish
+    let arm_next = vecmin(arm_time + never*(arm_time le arm_at))
+    let crossing = vecmin(fall_time + never*(fall_time le arm_at))
+    let pair = pair + (crossing - never)*((rise_time ge arm_at) and (rise_time lt arm_next))
+    let arm_at = arm_next
+  end
+
+  * latest rise after its crossing
+  let inside = (rise_time ge start) and (rise_time lt finish)
+  let strays = strays + nint(samples*mean(inside and (pair ge never))) + (vecmax(inside) eq 0)
+  let side_lag = vecmax(inside*(rise_time - pair) - (1 - inside)*never)
+  let latest = latest + (side_lag - latest)*(side_lag gt latest)
+end
+
+* A gate without a rise in some cycle makes turn_ons 0. A gate without a rise in the window, or a
+* rise without a paired crossing, prints a lag of 1000 ns, past any lag that a cycle can hold.
+let turn_ons = most*(fewest gt 0)
+let ton_lag_ns = 1e9*latest*(strays eq 0) + 1000*(strays gt 0)
+
 let vin_pk = peaks/10
 let vcr = vrec_mean/vin_pk
 let pce_pct = 100*power_load/power_input
@@ -171,5 +242,7 @@ echo "qrev_pct = $&qrev_pct"
 echo "ibias_ua = $&ibias_ua"
 echo "ripple_mv = $&ripple_mv"
 echo "drive_v = $&drive_v"
+echo "turn_ons = $&turn_ons"
+echo "ton_lag_ns = $&ton_lag_ns"
 .endc
 .end

@@ -6,10 +6,10 @@ S {}
 E {}
 N -1400 70 -1400 40 {}
 N -1400 130 -1400 150 {}
-N -1200 70 -1200 -200 {}
-N -1200 -200 -1050 -200 {}
+N -1280 70 -1280 -200 {}
+N -1280 -200 -1050 -200 {}
 N -1050 -200 -900 -200 {}
-N -1200 130 -1200 150 {}
+N -1280 130 -1280 150 {}
 N -900 -140 -900 -125 {}
 N -900 -50 -900 -35 {}
 N -900 -35 -900 -20 {}
@@ -77,9 +77,9 @@ N -40 530 -40 560 {}
 C {vsource.sym} -1400 100 0 0 {name=vamplitude value=\{a0\}}
 C {lab_pin.sym} -1400 40 0 0 {name=l1 sig_type=std_logic lab=amplitude}
 C {gnd.sym} -1400 150 0 0 {name=l2 lab=0}
-C {bsource.sym} -1200 100 0 0 {name=bdrive VAR=V FUNC="v(amplitude)*(dp*sin(w0*time)-dq*cos(w0*time))/dm"}
+C {bsource.sym} -1280 100 0 0 {name=bdrive VAR=V FUNC="v(amplitude)*(dp*sin(w0*time)-dq*cos(w0*time))/dm"}
 C {lab_pin.sym} -1050 -200 0 0 {name=l3 sig_type=std_logic lab=source}
-C {gnd.sym} -1200 150 0 0 {name=l4 lab=0}
+C {gnd.sym} -1280 150 0 0 {name=l4 lab=0}
 C {res.sym} -900 -170 0 0 {name=rsource value=\{rs\}}
 C {capa.sym} -900 -80 0 0 {name=cprimary value=\{c1\}}
 C {lab_pin.sym} -900 -125 0 0 {name=l5 sig_type=std_logic lab=p1}
@@ -134,7 +134,7 @@ C {lab_pin.sym} -900 -110 0 1 {name=l32 sig_type=std_logic lab=p1c}
 C {vsource.sym} -600 500 0 0 {name=vset1 value="pwl(0 \{vc1+a0*dq/dm\} 1p 0)"}
 C {lab_pin.sym} -600 440 0 0 {name=l33 sig_type=std_logic lab=p1c}
 C {lab_pin.sym} -600 560 0 0 {name=l34 sig_type=std_logic lab=p1}
-C {isource.sym} -270 500 2 0 {name=iset1 value="pwl(0 \{il1\} 1p 0)"}
+C {isource.sym} -270 500 2 1 {name=iset1 value="pwl(0 \{il1\} 1p 0)"}
 C {lab_pin.sym} -270 440 0 0 {name=l35 sig_type=std_logic lab=p3}
 C {gnd.sym} -270 550 0 0 {name=l36 lab=0}
 C {isource.sym} -40 500 0 0 {name=iset2 value="pwl(0 \{il2\} 1p 0)"}

@@ -17,7 +17,16 @@ The meter at the load sits after the `vcmp` tap, so the output power excludes th
 
 ## Start point
 
-The link is overcoupled, so from rest its coils ring up and beat for many carrier cycles before VREC settles on CL. Both decks therefore start each run in the steady state that the link equations give for a sinusoidal v(ac1, ac2) of amplitude `vfund` across C2 and a block of input resistance `req` and susceptance `bsus`. The drive is `v(amplitude) (dp sin(w0 t) - dq cos(w0 t)) / dm`, phased so that v(ac1, ac2) crosses zero rising at t = 0. Three bench sources set the primary coil current, the secondary coil current and the C1 voltage of that steady state in the operating point and let go within 1 ps. A bench clamp of 10 A/V sets CL to `vstart` in the operating point and lets go after 0.01 cycles, so no deck carries an `.ic` line.
+The link is overcoupled, so from rest its coils ring up and beat for many carrier cycles before VREC settles on CL. Both decks therefore start each run in the steady state that the link equations give for a sinusoidal v(ac1, ac2) of amplitude `vfund` across C2 and a block of input resistance `req` and susceptance `bsus`. The drive is `v(amplitude) (dp sin(w0 t) - dq cos(w0 t)) / dm`, phased so that v(ac1, ac2) crosses zero rising at t = 0. The bench sources below set the start state in the operating point and then let go, so no deck carries an `.ic` line.
+
+| Source | Node | Sets in the operating point | Lets go |
+|---|---|---|---|
+| vset1 | p1c to p1 | the C1 voltage | within 1 ps |
+| iset1 | p3 | the primary coil current | within 1 ps |
+| iset2 | s1 to ac1 | the secondary coil current | within 1 ps |
+| bclamp | out | CL at `vstart`, through 10 A/V | after `nclamp`, 0.01 cycles |
+
+Both decks also carry `gmin=1e-9 rshunt=1e10` in their options line, a conductance of 1 nS across every junction in place of ngspice's 1 pS and a shunt of 10 Gohm from every node to ground. Without them the operating point of the measured run on the extracted Rectifier v1 failed in some runs after the probes, with NaN node voltages and the nodes of the bias resistor segments running away. The two options change the figures by less than a bench change is allowed, as the Run-time budget records under Solver options.
 
 | Parameter | First guess | Meaning |
 |---|---|---|
@@ -55,10 +64,16 @@ The window is cycles 4 to 14 of the measured run. The figures follow the Figures
 | ibias_ua | mean of i(vmcmp) |
 | ripple_mv | max minus min of v(vrec) |
 | drive_v | the held drive amplitude, printed for traceability |
+| turn_ons | the largest number of rises of one switch gate in one cycle, or 0 when a gate has a cycle without a rise, judged by the project's `one_conduction` row at exactly 1 |
+| ton_lag_ns | the largest time from a terminal's falling zero crossing to a rise of its gate, negative for a rise before the crossing |
+
+A gate rise is a crossing of v(xdut.gn1) or v(xdut.gn2) upward through half of v(pincmp). The terminal of gn1 is v(pin1) and that of gn2 is v(pin2). Each rise is paired with the first falling zero crossing of its terminal after the terminal last rose through half of v(pincmp). A terminal that dips through zero again in the same half cycle therefore keeps its first crossing, and a second rise in the same half cycle is measured from that crossing too. Every crossing is interpolated between time points.
+
+Both figures are computed with nutmeg vector operations and no `meas`, so a gate that never rises or a terminal that crosses more than once cannot void a run. When a gate has no rise in the window, or a rise has no paired crossing, the deck prints `ton_lag_ns = 1000`, past any lag that a 73.7 ns cycle can hold.
 
 ## Startup bench
 
-The startup deck runs the same two probes and the same measured run, and takes the mean of v(vrec) over its cycles 4 to 14 as the active VREC. It then sets `vstart`, `vfund` and the clamp to zero, so that the coils, C1 and CL are at rest, restarts with the drive held at the loop's value, and switches the carrier on at t = 0.
+The startup deck runs the same two probes and the same measured run, and takes the mean of v(vrec) over its cycles 4 to 14 as the active VREC. It then sets `vstart`, `vfund` and `nclamp` to zero, so that the coils, C1 and CL are at rest and the clamp does not act, restarts with the drive held at the loop's value, and switches the carrier on at t = 0.
 
 The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the active VREC for ten cycles in a row, checked every five cycles, or until 20 us. `t90_us` is the last upward crossing of 90 % of the active VREC. When the run has not settled by 20 us, the deck prints `t90_us = 1000`, a value past the limit, so that the row fails and the run still counts.
 
@@ -72,14 +87,42 @@ The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the
 
 ## Hand comparison
 
-`tests/test_bench_figures.py` runs both decks on the schematic netlist at typ_85 and 3.0 V with their waveforms written out, and recomputes the figures from the waveforms with numpy. The table holds the figures of its run on 2026-12-23 with the decks of commit 2e5a925, printed by `python3 -m pytest -s tests/test_bench_figures.py`.
+`tests/test_bench_figures.py` runs both decks on the schematic netlist at typ_85 and 3.0 V with their waveforms written out, and recomputes the figures from the waveforms with numpy. The reference block is Rectifier v1, and the steady comparisons also run on the first block of commit c48c774, kept as its own case. The table holds the figures of the run of 2026-12-23 with the decks of this page, printed by `python3 -m pytest -q -s tests/test_bench_figures.py`.
 
-| Figure | Printed by the deck | From the waveforms | Agreement asked |
-|---|---|---|---|
-| vrec | 2.5787 V | mean of i(vmout) times RL, 2.5940 V | 3 % |
-| pce_pct | 80.888 % | 1.3380 mW over 1.6541 mW, 80.89 % | 1 % |
-| qrev_pct | 0.271 % | charges of the window, 0.271 % | 5 % |
-| t90_us | 0.9373 us | last upward crossing of 90 % of vrec_active, 0.9373 us | 5 ns |
-| VREC drift | not printed | mean of the window's last cycle less its first, -1.34 mV | within 2 mV, less than half of the 4.4 mV of the deck of commit 9304e62 |
+| Figure | Block | Printed by the deck | From the waveforms | Agreement asked | Met |
+|---|---|---|---|---|---|
+| vrec | first block | 2.5787 V | mean of i(vmout) times RL, 2.5944 V | 3 % | yes |
+| vrec | Rectifier v1 | 2.4580 V | mean of i(vmout) times RL, 2.4042 V | 3 % | yes, 2.2 % |
+| pce_pct | first block | 80.880 % | 1.3382 mW over 1.6545 mW | 1 % | yes |
+| pce_pct | Rectifier v1 | 82.611 % | 1.1821 mW over 1.4309 mW | 1 % | yes |
+| qrev_pct | first block | 0.270 % | charges of the window, 0.270 % | 5 % | yes |
+| qrev_pct | Rectifier v1 | 0.495 % | charges of the window, 0.481 % | 5 % | yes, 2.9 % |
+| VREC drift | first block | not printed | mean of the window's last cycle less its first, -1.37 mV | within 2 mV | yes |
+| VREC drift | Rectifier v1 | not printed | the same, +4.27 mV | within 2 mV | no |
+| t90_us | Rectifier v1 | 0.9350 us | last upward crossing of 90 % of vrec_active, 0.9350 us | 5 ns | yes |
+| turn_ons | Rectifier v1 | 1 | rises of each gate through half of v(pincmp), 1 in every cycle | equal | yes |
+| ton_lag_ns | Rectifier v1 | 0.6105 ns | rises against their paired crossings, 0.6105 ns | 0.01 ns | yes |
 
-The other figures agree within the printed digits. VREC and the load current differ by 0.6 %, although VREC falls by only 1.3 mV across the window (printed by the same test). The waveform's capacitor current comes from Gear's backward differences, and its trapezoidal integral does not close exactly. A copy of the deck with trapezoidal integration, run at the same point, gave a load current times RL 1.7 mV below its VREC, which the fall of 0.85 mV in its VREC from the start to the end of the window accounts for, and a PCE of 80.744 %. A factor of 2, a swapped meter, a window in the wrong place or a first crossing in place of the last would each show as a miss.
+The drift of the first block is half of the 4.4 mV of the deck of commit 9304e62, as the start point from the link phasors is meant to give. The drift of Rectifier v1 comes from the block. At this point its schematic does not repeat from one cycle to the next, because its sizes were set on the extracted netlist, where the comparator is slower. In the ten cycles of the window the forward charge per cycle runs from 28 to 47 pC and the gates stay on for 4.1 to 8.5 ns. In every cycle each terminal dips to between -0.39 and -0.52 V, the forward drop of the drain junction, so each switch opens while forward current still flows. The printed reverse charge is the mean of the per-cycle ratios and the waveform's figure is the ratio of the window's charges, and these agree only as far as the cycles are alike. On Rectifier v1 the VREC, reverse-charge and drift comparisons are therefore listed misses that do not fail the test run (`xfail`), and the same comparisons must hold on the first block. In this run the first two of them passed on Rectifier v1 too. PCE and `ibias_ua` must agree within 1 % on both blocks, so a factor of 2, a swapped meter or a window in the wrong place still shows on the block that is built.
+
+Rectifier v1 closes each switch once in every cycle at this point. In the waveform of the same run each gate rises at most 0.61 ns after its terminal's crossing. Paired with the terminal's rising zero crossing instead, the same rises give -13.8324 ns, and the gate's falling edges in place of its rises give 9.1102 ns, so either mistake would show as a miss.
+
+The same test runs the plain steady deck on two more blocks. The first block at fast_85 and 3.3 V, the point where the design review found two rises of each gate per cycle, printed `turn_ons = 2` and `ton_lag_ns = 8.499` in the run of the table. A block whose switch gates are held at vss through resistors prints `turn_ons = 0` and `ton_lag_ns = 1000` at typ_85 and 3.0 V.
+
+The figure block of the deck also runs alone on made-up waves, with v(pincmp) at 2 V and the window of cycles 4 to 14, and the numpy functions of the test run on the same waves. Terminal 1 falls through zero at 32 ns of each cycle and terminal 2 at 12 ns. Both must give the hand value of each case, and both did for all eleven cases in the run of the table.
+
+| Case | turn_ons | ton_lag_ns |
+|---|---|---|
+| one rise of each gate per cycle, 3.5 ns and 3 ns after the crossings | 1 | 3.5 |
+| a second rise of gate 1 in one cycle, 15.5 ns after its crossing | 2 | 15.5 |
+| a second rise of gate 2 in one cycle, 9 ns after its crossing | 2 | 9 |
+| a second rise of gate 1 in cycle 3, before the window | 1 | 3.5 |
+| no rise of gate 2 in one cycle | 0 | 3.5 |
+| no rise of gate 2 at all | 0 | 1000 |
+| gate 2 pulses that top out at 0.99 V | 0 | 1000 |
+| gate 2 pulses that top out at 1.01 V | 1 | 3.5 |
+| terminal 1 dips through zero again 6.5 ns after its first crossing, gate 1 rises 8.5 ns after the first | 1 | 8.5 |
+| both gates rise before their crossings, by 0.5 ns and 1 ns | 1 | -0.5 |
+| gate 1 rises 0.5 ns after its terminal's rising zero crossing | 1 | 19.5 |
+
+On the schematic netlist, an instrumented copy of the steady deck spent 0.07 s of a 6.0 s run at typ_85 and 3.0 V on the two figures. On the RC-extracted netlist that signoff had last written under `build/`, where its other figures equal those of commit 2e5a925 in the single runs of the Run-time budget, it spent 0.23 s of 18.5 s and printed `turn_ons = 1` and `ton_lag_ns = 5.731`. The two ran outside signoff, side by side with one ngspice thread each, on 2026-12-23. `signoff sim signoff/rectifier.toml steady --corner typ_85 --at vdd=3.0 --samples 0` on the same day extracted its own netlist and printed the same two figures.
