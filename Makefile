@@ -3,7 +3,7 @@ SIZES ?= design/rectifier.sizes.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views schematic layout test signoff pending clean
+.PHONY: all setup views schematic layout test signoff study pending clean
 
 all: signoff
 
@@ -23,6 +23,10 @@ layout:
 
 signoff: setup views
 	signoff run signoff/rectifier.toml
+
+# size sets of the design review on the extracted netlist, in copies under build/study
+study: setup
+	$(PYTHON) -m ottsize.study $(SETS)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -4,7 +4,9 @@ ottsize sizes a full-wave CMOS active rectifier for implants powered by a 13.56 
 
 ## The block
 
-`rectifier` has a cross-coupled PMOS pair from the coil terminals to `vrec`, two NMOS switches from the coil terminals to `vss`, one common-gate comparator with a built-in turn-off offset for each switch, a hold-off device that keeps each switch off while its driver has no supply, and a beta-multiplier bias on `rppd` with its own start-up. Comparators, drivers and bias run from `vcmp`, which the next level ties to `vrec`.
+`rectifier` has a cross-coupled PMOS pair from the coil terminals to `vrec`, two NMOS switches from the coil terminals to `vss`, one comparator `rect_cmp` for each switch, a hold-off device that keeps each switch off while its driver has no supply, and a beta-multiplier bias `rect_bias` on `rppd` with its own start-up. Comparators, drivers and bias run from `vcmp`, which the next level ties to `vrec`.
+
+Each comparator has two common-gate inputs on its coil terminal. The turn-on input sits on a gate one threshold higher and closes the switch while the terminal is still falling towards zero, so that the gate is up by the zero crossing. The turn-off input trips below zero and opens the switch while the current still flows forward. The turn-on input acts only while an arm latch is set, which happens when the terminal rises through about half of `vcmp` and ends a minimum on-time after the switch has closed, so each switch closes once per cycle. The turn-off input acts only while the switch is on.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -14,7 +16,7 @@ ottsize sizes a full-wave CMOS active rectifier for implants powered by a 13.56 
 | vcmp | input | comparator and bias supply |
 | vss | ground | substrate and output ground |
 
-Every width, length, finger count, resistor and the comparator offset come from `design/rectifier.sizes.toml`. The xschem schematics in `xschem/`, the layout generator in `ottsize/layout.py` and the benches in `benches/` all take their sizes from it.
+Every width, length, finger count, resistor, mirror ratio and the comparator's unit counts come from `design/rectifier.sizes.toml`. The xschem schematics in `xschem/`, the layout generator in `ottsize/layout.py` and the benches in `benches/` all take their sizes from it.
 
 ## Set-up and use
 
@@ -33,11 +35,13 @@ The project needs Python 3.11, ngspice, xschem, Magic, Netgen, KLayout, the IHP 
 | `make layout` | `build/layout/rectifier.mag` and `build/layout/rectifier.gds`, drawn by Magic |
 | `make views` | both |
 | `make pending` | prints the open items |
+| `make study` | the size sets of `study/size_sets.toml`, each built in a copy under `build/study` and run on its extracted netlist at the row points of the steady bench, with one line of worst figures per set |
+| `python3 -m ottsize.supply CELLS CORNER VDD FOLDER` | one steady run with a meter in the `vcmp` branch of every PMOS, printing the `vcmp` current in the plan's four lines |
 
 ## Documents
 
-| Document | Contents |
-|---|---|
-| `doc/benches.md` | the benches, their figures and the hand comparison of each |
-| `doc/design_review.rst` | the findings of the design review, the cases of later reviews, and what covers each |
-| `doc/budget.md` | measured run times, the step study and the whole CI time |
+| Document | File | Contents |
+|---|---|---|
+| Benches | `doc/benches.md` | the benches, their figures and the hand comparison of each |
+| Design review | `doc/design_review.rst` | the findings of the design reviews, what covers each, and the size sets of the design work |
+| Run-time budget | `doc/budget.md` | measured run times, the solver options, the step study and the whole CI time |
