@@ -65,9 +65,9 @@ vlimit limit 0 {tlimit}
 * Gear integration, because trapezoidal ringing in the meter currents adds to the reverse charge.
 * The step study of doc/budget.md chose it with the 0.25 ns step. KLU halves the run time with the
 * same figures, but cannot run a deck with .ic. The operating point of the extracted Rectifier v1
-* failed in some runs with the nodes of its bias resistor segments running away, and a shunt of
-* 10 Gohm from every node to ground with a gmin of 1 nS holds them.
-.options method=gear klu gmin=1e-9 rshunt=1e10
+* failed in some runs with the nodes of its bias resistor segments running away. A gmin of 1 nS
+* alone did not hold them, and a shunt of 1 Tohm from every node to ground with it did.
+.options method=gear klu gmin=1e-9 rshunt=1e12
 .tran {tmax} {3*tper} 0 {tmax}
 
 .control
