@@ -169,7 +169,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -420 0 0 {name=MP4 l=0.45u w=2u ng=1 model=s
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -260 0 0 {name=MN4 l=0.45u w=1u ng=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -420 0 0 {name=MP5 l=0.45u w=6u ng=2 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -260 0 0 {name=MN5 l=0.45u w=3u ng=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -420 0 0 {name=MP6 l=1.5u w=0.3u ng=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -420 0 0 {name=MP6 l=2.5u w=0.3u ng=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -260 0 0 {name=MN10 l=0.45u w=0.5u ng=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 -120 0 0 {name=MN11 l=1u w=1u ng=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -120 0 0 {name=MN12 l=1u w=0.5u ng=1 model=sg13_hv_nmos spiceprefix=X}

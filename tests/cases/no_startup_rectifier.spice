@@ -42,7 +42,7 @@ XMP4 o2 o1 vcmp vcmp sg13_hv_pmos w=2u l=0.45u ng=1
 XMN4 o2 o1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMP5 gate o2 vcmp vcmp sg13_hv_pmos w=6u l=0.45u ng=2
 XMN5 gate o2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1
-XMP6 d o2 vcmp vcmp sg13_hv_pmos w=0.3u l=1.5u ng=1
+XMP6 d o2 vcmp vcmp sg13_hv_pmos w=0.3u l=2.5u ng=1
 XMN10 d o2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMN11 vss d vss vss sg13_hv_nmos w=1u l=1u ng=1
 XMN12 armb in vss vss sg13_hv_nmos w=0.5u l=1u ng=1
