@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and a second reading of the plan and the
-specification added two cases. This table keeps each finding with the case that failed, its
+The plan was reviewed once before any design work, a second reading of the plan and the
+specification added two cases, and the change to a comparator with two thresholds had a review
+of its own. This table keeps each finding with the case that failed, its
 severity, what the project did about it, and the test or run that covers it. A finding whose
 cover is a later issue says so, and its part stands in ``signoff/pending`` until it is built.
 
@@ -111,11 +112,73 @@ Cases of the second review
        the limits of their nominal rows, on the same 40 samples at typ_85 and 2.5 V.
      - The three rows in ``signoff/rectifier.toml``. In the whole sign-off run of 22:41 UTC
        on 2026-12-22 the worst of the 40 samples gave a PCE of 78.85 %, a VCR of 0.815 and
-       29.39 uA. The VCR row fails there as the nominal vcr row does, and both stand in
-       ``signoff/pending``.
+       29.39 uA. The VCR row failed there as the nominal vcr row did. In the whole sign-off
+       run of Rectifier v1 on 2026-12-23 the three rows are met, at 83.93 %, 0.876 and
+       28.19 uA.
+
+Findings of the comparator review
+---------------------------------
+
+The comparator change of the plan was reviewed once more with the first block's netlist and
+figures. Rectifier v1 is the block built for it, and its figures below come from the whole
+sign-off run of 2026-12-23 on the RC-extracted netlist, at the 18 row points without mismatch
+and on the 40 samples of each mismatch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 36 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 9
+     - Mirror units cannot close the switch by the zero crossing. At slow_85 and 2.5 V the
+       first block's gate reached 1 V about 6 ns after the crossing on the extracted netlist.
+     - high
+     - ``rect_cmp`` has a turn-on input XMN7 apart from the turn-off input XMN2. Its gate is
+       ``nh``, one threshold above the reference ``nr`` through the level-shift diode XMN6, so
+       it trips while the terminal is still falling towards zero. In the whole run the gate
+       reaches half of ``vcmp`` 0.58 to 2.14 ns after the crossing, and 2.14 ns at slow_85 and
+       2.5 V, where VCR is 0.866. The plan asks for the gate at its on level by the crossing there, and
+       that stands in ``signoff/pending`` until step 1 budgets the lag.
+     - The vcr rows; ``ton_lag_ns``, printed by the steady bench and compared with its
+       waveforms in ``tests/test_bench_figures.py``.
+   * - 10
+     - The switch closes a second time in the same half cycle, and the first block did so at
+       fast_85 and 3.3 V on the schematic.
+     - high
+     - The turn-on input acts through XMN9 only while the arm latch is set. XMN12 sets the
+       latch while the coil terminal is high, and the minimum on-time resets it, so each
+       switch closes once per cycle. ``turn_ons`` is 1 at all 18 points of the whole run.
+     - The one_conduction row; ``tests/test_bench_figures.py``, in which the first block at
+       fast_85 and 3.3 V prints ``turn_ons = 2``.
+   * - 11
+     - The bound on the minimum on-time admitted a value that opens the switch about 3 ns
+       after the current reverses at typ_0 and 3.3 V.
+     - medium
+     - The minimum on-time is a timer inside ``rect_cmp``. The weak PMOS XMP6 charges the node
+       ``d`` and the MOS capacitor XMN11 once the gate is up, and ``d`` resets the arm latch,
+       after which only the turn-off input holds the switch on. Its length was set on the
+       extracted netlist. With the first sizes' timer, 4 um on a 2 x 2 um capacitor, the
+       reverse charge reached 42.1 %, and the committed timer, 2.5 um on a 1 x 1 um capacitor,
+       brought it to 35.3 % with the rest of those sizes (the size sets below). The reverse
+       charge of the committed sizes is 1.40 % at typ_0 and 3.3 V and at most 2.29 % over the
+       18 points.
+     - The qrev rows at typ_0 and slow_0. Step 1, a later issue, computes the bound itself.
+   * - 12
+     - The reverse charge is worst at 3.3 V, and mismatch was judged only at 2.5 V.
+     - medium
+     - The project adds qrev_mismatch_high, 40 fixed-seed samples at typ_0 and 3.3 V at the
+       specification's limit. Its worst sample gives 1.66 %.
+     - The qrev_mismatch_high row.
 
 Findings of the design work
 ---------------------------
+
+The first block
+~~~~~~~~~~~~~~~
 
 The extracted netlist, not the schematic, sets the comparator's speed. In the whole sign-off
 run of 22:41 UTC on 2026-12-22 the rows of VCR, reverse charge and ``vcmp`` current miss at
@@ -131,7 +194,7 @@ steady bench show where the rest goes.
    * - Point
      - Seen on the extracted netlist
      - Consequence
-   * - slow_85, 2.5 V, committed sizes
+   * - slow_85, 2.5 V, first block
      - The switch gate reaches 1 V about 6 ns after its coil terminal crosses zero. The terminal
        is at -0.29 V at the input peak, and the PMOS pair drops 0.21 V.
      - VCR 0.807. The built-in offset delays the turn-on as much as it hastens the turn-off, so
@@ -141,3 +204,248 @@ steady bench show where the rest goes.
        about 0.2 V/ns, so the switch opens about 3 ns after the current reverses.
      - Reverse charge near 30 %. More output units made it fast enough at 85 C at the cost of
        ``vcmp`` current.
+
+The ``vcmp`` current of the first block at fast_85 and 3.3 V was 49.3 uA on the schematic and
+38.5 uA on the extracted netlist. ``python3 -m ottsize.supply`` ran the steady deck of this
+commit at that point on the first block's schematic (the case ``tests/cases/first_block.spice``)
+and on its RC-extracted netlist (built and extracted in a worktree of commit c48c774), each with
+a 0 V meter in the ``vcmp`` feed of every branch, on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Line at fast_85, 3.3 V
+     - Schematic
+     - Extracted
+   * - bias
+     - 6.57 uA
+     - 6.47 uA
+   * - static comparator current, reference and load mirrors
+     - 14.16 uA
+     - 14.29 uA
+   * - inverters
+     - 9.78 uA
+     - 6.05 uA
+   * - drivers, with the switch gate charge
+     - 18.75 uA
+     - 11.66 uA
+   * - sum of the meters
+     - 49.26 uA
+     - 38.47 uA
+   * - ``ibias_ua`` of the same run
+     - 49.27 uA
+     - 38.49 uA
+   * - ``turn_ons`` of the same run
+     - 2
+     - 1
+
+The schematic lines are the four that the plan gives for this point (6.6, 14, 9.8 and 18.8 uA),
+and ``tests/test_supply.py`` holds them to it. The bias and the static current are the same on
+both netlists. The difference lies in the drivers and the inverters, and ``turn_ons`` gives its
+cause. On the schematic each switch closes twice in every cycle, and each second turn-on costs
+a second gate charge and a second crowbar pulse in the chain. On the extracted netlist the
+comparator is slow enough that the gate does not rise again before the half cycle ends, so each
+switch closes once. The drivers' 7.1 uA of difference is one gate charge of each 40 um switch
+per cycle, since 2 x 40 um x 6.5 fC/um x 13.56 MHz is 7.1 uA with the first review's 6.5 fC per
+um of NMOS width. The lower current of the extracted first block was therefore a sign of a
+slower comparator, not of a cheaper one.
+
+Rectifier v1
+~~~~~~~~~~~~
+
+Rectifier v1 answers findings 9 to 12 with the comparator of the plan. Its sizes were first set
+by steady runs on the schematic and then changed after steady runs on the RC-extracted netlist,
+which decided. The table holds one line for each size set that
+``make study`` ran on the extracted netlist on 2026-12-23, with the layout generator and the
+decks of this commit, at the 18 row points of the steady bench without mismatch. Each figure is
+the worst of the 18 points, at the point named beside it. The first line is the first block,
+built and extracted in a worktree of commit c48c774 and run with the same decks. Twenty-seven
+further sets were run on the extracted netlist in an earlier session, partly with an earlier
+order of the layout channels, and their run folders were lost with the machine they ran on, so
+the table leaves them out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 12 12 12 12 8
+
+   * - Set
+     - What changed
+     - VCR
+     - PCE
+     - Reverse charge
+     - ``vcmp`` current
+     - ``turn_ons``
+   * - first block
+     - Rectifier v0 of commit c48c774, one threshold, no arming and no timer
+     - 0.806, slow_85 2.5 V
+     - 78.7 %, slow_85 2.5 V
+     - 9.08 %, slow_0 3.3 V
+     - 38.5 uA, fast_85 3.3 V
+     - 1
+   * - ``first_v1``
+     - the first Rectifier v1 sizes from the schematic runs, with 20 output units, a 2 um turn-on input, a timer PMOS of 4 um length on a 2 x 2 um capacitor and drivers of 8 um PMOS and 4 um NMOS
+     - 0.809, slow_85 2.5 V
+     - 62.3 %, slow_85 2.5 V
+     - 42.1 %, slow_85 2.5 V
+     - 39.2 uA, fast_0 3.3 V
+     - 1
+   * - ``first_v1_timer``
+     - first_v1 with a timer PMOS of 2.5 um length on a 1 x 1 um capacitor
+     - 0.849, slow_85 2.5 V
+     - 75.3 %, slow_0 3.3 V
+     - 35.3 %, slow_0 3.3 V
+     - 38.0 uA, fast_0 3.3 V
+     - 1
+   * - ``timer_2u5``
+     - first_v1_timer with 30 output units and a 4 um turn-on input
+     - 0.866, slow_85 2.5 V
+     - 83.3 %, slow_85 2.5 V
+     - 2.45 %, slow_85 2.5 V
+     - 39.8 uA, fast_85 3.3 V
+     - 1
+   * - ``timer_1u5``
+     - timer_2u5 with a timer PMOS of 1.5 um length
+     - 0.866, slow_85 2.5 V
+     - 83.3 %, fast_85 2.5 V
+     - 1.61 %, slow_85 3.3 V
+     - 39.4 uA, fast_0 3.3 V
+     - 1
+   * - ``committed``
+     - timer_2u5 with drivers of 6 um PMOS and 3 um NMOS in place of 8 um and 4 um, the sizes of this commit
+     - 0.866, slow_85 2.5 V
+     - 83.4 %, slow_85 2.5 V
+     - 2.29 %, slow_85 2.5 V
+     - 38.6 uA, fast_85 3.3 V
+     - 1
+   * - ``timer_1u5_small_driver``
+     - the committed sizes with the timer of timer_1u5
+     - 0.866, slow_85 2.5 V
+     - 83.4 %, fast_85 2.5 V
+     - 1.53 %, slow_85 3.3 V
+     - 38.3 uA, fast_0 3.3 V
+     - 1
+   * - ``fewer_units``
+     - the committed sizes with 24 output units in place of 30
+     - 0.865, slow_85 2.5 V
+     - 83.1 %, slow_85 2.5 V
+     - 10.0 %, slow_0 3.3 V
+     - 37.8 uA, fast_0 3.3 V
+     - 1
+   * - ``low_bias``
+     - timer_2u5 with bias resistor segments of 35 um in place of 30 um
+     - 0.862, slow_85 2.5 V
+     - 82.6 %, slow_85 2.5 V
+     - 8.63 %, slow_0 3.3 V
+     - 39.2 uA, fast_0 3.3 V
+     - 1
+   * - ``narrow_switch``
+     - timer_2u5 with NMOS switches of 32 um in place of 40 um
+     - 0.856, slow_85 2.5 V
+     - 82.5 %, slow_85 2.5 V
+     - 5.18 %, slow_0 3.3 V
+     - 38.7 uA, fast_85 3.3 V
+     - 1
+   * - ``all_three``
+     - the committed sizes with the bias resistor of low_bias and the switches of narrow_switch
+     - 0.851, slow_85 2.5 V
+     - 81.4 %, slow_85 2.5 V
+     - 20.3 %, slow_0 3.3 V
+     - 36.6 uA, fast_0 3.3 V
+     - 1
+
+The limits are 0.85, 65 %, 5 % and 30 uA, and ``turn_ons`` must be 1. The sets ran with
+``python3 -m ottsize.study -j 6`` in one call on 2026-12-23, under names that changed when the
+committed sizes moved. The sets file now gives the same sizes under the names of the table. The
+first block ran with ``signoff sim signoff/rectifier.toml steady --samples 0`` in its worktree on
+the same day. The sets ``timer_2u5``, ``timer_1u5_small_driver`` and ``committed`` also ran every
+row of both benches with the mismatch samples. All three met every row but the ``vcmp`` current
+and the stretch row of PCE at 1.8 V, which only ``timer_1u5_small_driver`` met, and the
+committed one did so in the whole sign-off run.
+
+The ``vcmp`` current of the committed sizes at fast_85 and 3.3 V, measured as for the first
+block above on 2026-12-23, is the following. The extracted netlist is the one that the size
+study extracted for the set ``committed``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Line at fast_85, 3.3 V
+     - Schematic
+     - Extracted
+   * - bias
+     - 1.99 uA
+     - 2.08 uA
+   * - static comparator current, reference and load mirrors
+     - 9.48 uA
+     - 9.96 uA
+   * - inverters, timer and arm latch
+     - 7.96 uA
+     - 13.02 uA
+   * - drivers, with the switch gate charge
+     - 8.07 uA
+     - 13.52 uA
+   * - sum of the meters
+     - 27.49 uA
+     - 38.58 uA
+   * - ``ibias_ua`` of the same run
+     - 27.50 uA
+     - 38.59 uA
+
+Each switch closes once per cycle on both netlists at this point. The drivers' line on the
+schematic is the gate charge of the first review, 2 x 40 um x 6.5 fC/um x 13.56 MHz or 7.1 uA,
+and 1.0 uA of crowbar current. The extracted gate nets gn1 and gn2 carry 66 fF of wiring each,
+which adds 2 x 66 fF x 3.3 V x 13.56 MHz or 5.9 uA, against the 5.4 uA measured. The inverters,
+the timer and the latch draw 5.1 uA more on the extracted netlist, 2.9 uA of it in the arm
+latch. Its set and reset devices are ratioed against its weak PMOS, and the likely cause is that
+they fight for longer while the wiring slows the latch nodes, but no run has separated that.
+
+The sizes were set on the extracted netlist, and the schematic of the same sizes misses. On
+the schematic, with ``signoff sim signoff/rectifier.toml steady --schematic --samples 0`` on
+2026-12-23, the committed sizes closed a switch twice in one cycle at 5 of the 18 row points
+(fast_0 at 2.5 V, 3.0 V and 3.3 V, fast_85 and typ_0 at 3.0 V), their operating point failed at
+typ_0 and 3.3 V, and VCR lay between 0.76 and 0.84 at the 17 points that ran. The schematic comparator is faster than the extracted
+one and these sizes rely on the extracted delays, and no run has yet traced how the second
+turn-on comes about there. The set
+``timer_1u5_small_driver`` closed a switch twice at 11 of its 17 points that ran, and this is
+why its 0.3 uA less current did not make it the committed set.
+
+The first Rectifier v1 sizes failed the reverse charge, VCR and PCE on the extracted netlist.
+The timer of ``first_v1_timer`` shortened the minimum on-time, and the reverse charge fell from
+42.1 % to 35.3 %, with its worst point moving from slow_85 and 2.5 V to slow_0 and 3.3 V. The
+30 output units and the wider turn-on input of ``timer_2u5`` brought it to 2.45 %. Going back
+to 24 units (``fewer_units``) raised it to 10.0 % at slow_0 and 3.3 V, so the output units carry
+the cold slow corners. The committed set adds to ``timer_2u5`` the smaller drivers, the one cut
+below that costs no margin and keeps the 2.5 um timer. In the whole sign-off run it meets every
+binding row, the three mismatch rows of the project and the two new rows, except the ``vcmp``
+current.
+
+The ``vcmp`` current misses by 8.6 uA, more than a fifth of the 38.6 uA at fast_85 and 3.3 V.
+Seven of the sets are cuts from ``timer_2u5`` and its 39.8 uA, and none took off more than
+3.2 uA. The smaller drivers took off 1.1 uA, the shorter timer 0.4 uA, and both together
+1.4 uA at the cost of the second turn-ons on the schematic above. Each of the other four cuts
+failed the reverse charge.
+
+* The drivers' line is the gate charge of the switches and their wiring, 13.0 uA of it by the
+  hand figures above. The smaller drivers leave that charge and save only part of their crowbar
+  current. Narrower switches (``narrow_switch``) save 1.1 uA, bring VCR at slow_85 and 2.5 V
+  from 0.866 to 0.856 against the limit of 0.85, and fail the reverse charge at slow_0 and
+  3.3 V with 5.18 %.
+* The bias and the static comparator current, 12.0 uA together in the committed set, set how
+  fast the comparator output slews and so how late the switch opens at the cold slow corners.
+  Six fewer output units (``fewer_units``) saved 0.9 uA beyond the smaller drivers and failed
+  the reverse charge at slow_0 and 3.3 V. A larger bias resistor (``low_bias``) saved 0.6 uA and
+  failed it there with 8.63 %.
+* The drivers, the bias and the switches cut together (``all_three``) reached 36.6 uA, still
+  6.6 uA over the limit, with a reverse charge of 20.3 %.
+* The inverters, the timer and the arm latch draw 13.0 uA, 5.1 uA more than on the schematic.
+  That part depends on how the logic switches rather than on one size, and no set here changed
+  the latch.
+
+The current therefore cannot be closed by moving one size against the rows that it trades
+with, because each of the sizes that carry most of it is already held by VCR or by the reverse
+charge at a different corner. Closing it needs the switch width, the comparator current and the
+logic sized together against conduction loss, gate charge, output slew and the minimum
+on-time, per corner, which is what steps 1 and 2 of the sizing flow compute. The row stays in
+``signoff/pending`` with the figure of the whole run.

@@ -26,7 +26,7 @@ The link is overcoupled, so from rest its coils ring up and beat for many carrie
 | iset2 | s1 to ac1 | the secondary coil current | within 1 ps |
 | bclamp | out | CL at `vstart`, through 10 A/V | after `nclamp`, 0.01 cycles |
 
-Both decks also carry `gmin=1e-9 rshunt=1e10` in their options line, a conductance of 1 nS across every junction in place of ngspice's 1 pS and a shunt of 10 Gohm from every node to ground. Without them the operating point of the measured run on the extracted Rectifier v1 failed in some runs after the probes, with NaN node voltages and the nodes of the bias resistor segments running away. The two options change the figures by less than a bench change is allowed, as the Run-time budget records under Solver options.
+Both decks also carry `gmin=1e-9 rshunt=1e12` in their options line, a conductance of 1 nS across every junction in place of ngspice's 1 pS and a shunt of 1 Tohm from every node to ground. Without them the operating point of the measured run on the extracted Rectifier v1 failed after the probes in about one run of ten, with NaN node voltages and the nodes of the bias resistor segments running away. The Run-time budget records under Solver options the runs that chose the two values and what they change.
 
 | Parameter | First guess | Meaning |
 |---|---|---|
@@ -91,23 +91,23 @@ The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the
 
 | Figure | Block | Printed by the deck | From the waveforms | Agreement asked | Met |
 |---|---|---|---|---|---|
-| vrec | first block | 2.5787 V | mean of i(vmout) times RL, 2.5944 V | 3 % | yes |
-| vrec | Rectifier v1 | 2.4580 V | mean of i(vmout) times RL, 2.4042 V | 3 % | yes, 2.2 % |
-| pce_pct | first block | 80.880 % | 1.3382 mW over 1.6545 mW | 1 % | yes |
-| pce_pct | Rectifier v1 | 82.611 % | 1.1821 mW over 1.4309 mW | 1 % | yes |
-| qrev_pct | first block | 0.270 % | charges of the window, 0.270 % | 5 % | yes |
-| qrev_pct | Rectifier v1 | 0.495 % | charges of the window, 0.481 % | 5 % | yes, 2.9 % |
-| VREC drift | first block | not printed | mean of the window's last cycle less its first, -1.37 mV | within 2 mV | yes |
-| VREC drift | Rectifier v1 | not printed | the same, +4.27 mV | within 2 mV | no |
-| t90_us | Rectifier v1 | 0.9350 us | last upward crossing of 90 % of vrec_active, 0.9350 us | 5 ns | yes |
+| vrec | first block | 2.5787 V | mean of i(vmout) times RL, 2.5943 V | 3 % | yes |
+| vrec | Rectifier v1 | 2.4763 V | mean of i(vmout) times RL, 2.4277 V | 3 % | yes, 2.0 % |
+| pce_pct | first block | 80.886 % | 1.3381 mW over 1.6543 mW | 1 % | yes |
+| pce_pct | Rectifier v1 | 82.839 % | 1.2026 mW over 1.4517 mW | 1 % | yes |
+| qrev_pct | first block | 0.272 % | charges of the window, 0.272 % | 5 % | yes |
+| qrev_pct | Rectifier v1 | 0.523 % | charges of the window, 0.481 % | 5 % | no, 8.7 % |
+| VREC drift | first block | not printed | mean of the window's last cycle less its first, -1.42 mV | within 2 mV | yes |
+| VREC drift | Rectifier v1 | not printed | the same, +14.81 mV | within 2 mV | no |
+| t90_us | Rectifier v1 | 0.9340 us | last upward crossing of 90 % of vrec_active, 0.9340 us | 5 ns | yes |
 | turn_ons | Rectifier v1 | 1 | rises of each gate through half of v(pincmp), 1 in every cycle | equal | yes |
-| ton_lag_ns | Rectifier v1 | 0.6105 ns | rises against their paired crossings, 0.6105 ns | 0.01 ns | yes |
+| ton_lag_ns | Rectifier v1 | 0.6044 ns | rises against their paired crossings, 0.6044 ns | 0.01 ns | yes |
 
-The drift of the first block is half of the 4.4 mV of the deck of commit 9304e62, as the start point from the link phasors is meant to give. The drift of Rectifier v1 comes from the block. At this point its schematic does not repeat from one cycle to the next, because its sizes were set on the extracted netlist, where the comparator is slower. In the ten cycles of the window the forward charge per cycle runs from 28 to 47 pC and the gates stay on for 4.1 to 8.5 ns. In every cycle each terminal dips to between -0.39 and -0.52 V, the forward drop of the drain junction, so each switch opens while forward current still flows. The printed reverse charge is the mean of the per-cycle ratios and the waveform's figure is the ratio of the window's charges, and these agree only as far as the cycles are alike. On Rectifier v1 the VREC, reverse-charge and drift comparisons are therefore listed misses that do not fail the test run (`xfail`), and the same comparisons must hold on the first block. In this run the first two of them passed on Rectifier v1 too. PCE and `ibias_ua` must agree within 1 % on both blocks, so a factor of 2, a swapped meter or a window in the wrong place still shows on the block that is built.
+The drift of the first block is less than half of the 4.4 mV of the deck of commit 9304e62, as the start point from the link phasors is meant to give. The drift of Rectifier v1 comes from the block. At this point its schematic does not repeat from one cycle to the next, because its sizes were set on the extracted netlist, where the comparator is slower. In the ten cycles of the window the forward charge per cycle runs from 25 to 49 pC and the gates stay on for 3.9 to 9.2 ns. In every cycle each terminal dips to between -0.35 and -0.53 V, the forward drop of the drain junction, so each switch opens while forward current still flows. The printed reverse charge is the mean of the per-cycle ratios and the waveform's figure is the ratio of the window's charges, and these agree only as far as the cycles are alike. On Rectifier v1 the VREC, reverse-charge and drift comparisons are therefore listed misses that do not fail the test run (`xfail`), and the same comparisons must hold on the first block. In this run the VREC comparison passed on Rectifier v1 too. PCE and `ibias_ua` must agree within 1 % on both blocks, so a factor of 2, a swapped meter or a window in the wrong place still shows on the block that is built.
 
-Rectifier v1 closes each switch once in every cycle at this point. In the waveform of the same run each gate rises at most 0.61 ns after its terminal's crossing. Paired with the terminal's rising zero crossing instead, the same rises give -13.8324 ns, and the gate's falling edges in place of its rises give 9.1102 ns, so either mistake would show as a miss.
+Rectifier v1 closes each switch once in every cycle at this point. In the waveform of the same run each gate rises at most 0.60 ns after its terminal's crossing. Paired with the terminal's rising zero crossing instead, the same rises give -13.7543 ns, and the gate's falling edges in place of its rises give 9.9110 ns, so either mistake would show as a miss.
 
-The same test runs the plain steady deck on two more blocks. The first block at fast_85 and 3.3 V, the point where the design review found two rises of each gate per cycle, printed `turn_ons = 2` and `ton_lag_ns = 8.499` in the run of the table. A block whose switch gates are held at vss through resistors prints `turn_ons = 0` and `ton_lag_ns = 1000` at typ_85 and 3.0 V.
+The same test runs the plain steady deck on two more blocks. The first block at fast_85 and 3.3 V, the point where the design review found two rises of each gate per cycle, printed `turn_ons = 2` and `ton_lag_ns = 8.503` in the run of the table. A block whose switch gates are held at vss through resistors prints `turn_ons = 0` and `ton_lag_ns = 1000` at typ_85 and 3.0 V.
 
 The figure block of the deck also runs alone on made-up waves, with v(pincmp) at 2 V and the window of cycles 4 to 14, and the numpy functions of the test run on the same waves. Terminal 1 falls through zero at 32 ns of each cycle and terminal 2 at 12 ns. Both must give the hand value of each case, and both did for all eleven cases in the run of the table.
 

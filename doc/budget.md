@@ -31,6 +31,17 @@ Both runs are `.ci/run` on a clean clone with an empty HOME, started from a shel
 
 The 82 bench runs took 6,375 core-seconds before and 1,955 after. Four of the study's own single-threaded runs, 96 s in all, shared the machine during the first two and a half minutes of the earlier spec check, and nothing else ran beside the later one. Both runs passed and failed the same rows. Of their 293 figures, each row's worst difference is 0.06 % for PCE, VCR and t90, 0.32 % for the `vcmp` current, 2.1 % for the reverse charge (0.690 % against 0.675 % at fast_85 and 2.5 V), and 14 % for the ripple, for the reason given under the comparison of each change below.
 
+## Rectifier v1
+
+The clean-clone `.ci/run` of commit 1281f77 on 2026-12-23, with an empty HOME and `CI=true`, ended in `SIGNOFF OPEN` with exit status 0 after 632 s. Its unit tests took 97 s and the spec check of `signoff run` 529 s for 122 bench runs, eight at a time on the 8 cores. Measured in the same way as above, the runs took the following.
+
+| Bench | Cap | Median | Range | Runs | Core-seconds |
+|---|---|---|---|---|---|
+| steady | 25 s | 28.0 s | 25.5 to 33.7 s | 104 | 2,941 |
+| startup | 80 s | 64.3 s | 59.0 to 66.5 s | 18 | 1,139 |
+
+Run alone on the same extracted netlist at typ_85 and 3.0 V with `ottsize.spice`, one ngspice thread and nothing else on the machine, the steady deck took 35.7 s and the startup deck 74.2 s. A steady run of Rectifier v1 therefore misses its cap of 25 s, where the first block's took 16.2 s. Its extracted netlist carries 25 devices in each comparator against 10 before, and the cap stands in `signoff/pending`. The 4,080 core-seconds of bench time of this run come to about 34 minutes on 2 cores, and with the unit tests and the checks of the block to about 40 minutes, within the 60 minutes of CI.
+
 ## Projection of the plan's full count
 
 At the medians of commit 2e5a925, the plan's 158 steady runs take 2,812 core-seconds and its 18 startup runs 760. The 6 model runs are not built yet and are counted at their 60 s cap, 360 core-seconds. Each of the five fault copies is rebuilt in 2.4 s by `make views`, and its DRC, LVS and extraction took 10 s in the run above, so the copies add about 65 core-seconds. The total of about 4,000 core-seconds is 8.3 minutes on 8 cores, and with the unit tests, the views and the checks of the block itself the whole CI run comes to about 10 minutes, against the 30 minutes that the bench issue asks for. On 2 cores the same count takes about 33 minutes of bench time, within the 60 minutes of CI.
@@ -89,6 +100,39 @@ The new deck and the KLU copy of the committed deck, each with v(vrec) written o
 | typ_85, 2.5 V, mismatch sample 3 | -4.48 mV | -0.50 mV | -0.29 % | ibias 0.17 % | 27.7 s | 15.6 s |
 
 The largest other difference leaves out the ripple and `vin_err_pct`. Two earlier forms of the new deck stayed out. With probes that held CL clamped through their three cycles, one run at typ_85 and 3.0 V started VREC about 9 mV low and drifted by 7.3 mV across the window, because a clamped VREC has no ripple and the input peak stands higher above it. Free-running probes without the block's susceptance ran at the eight points above and left VREC drifting by up to 3.6 mV across the window at slow_0 and 3.3 V, more than the committed deck there, because the start excited the beat of the two coupled resonances. The ratio of the fundamental to the peak came from a run at typ_85 and 3.0 V with one clamped probe and no such ratio, in which the link equations gave a drive 1 % high and the input peak settled at 3.031 V.
+
+## Solver options
+
+The operating point of the measured run on the extracted Rectifier v1 fails in some runs without help. The runs of this section used the size set `timer_2u5` of the design review, which differs from the committed sizes only in its timer and drivers. Three copies of the project that differed only in the options line of both decks each ran every row of the steady and startup benches with `signoff sim signoff/rectifier.toml steady startup -j 3`, side by side on the 8 cores on 2026-12-23, 122 runs each.
+
+| Options besides `method=gear klu` | Runs that failed |
+|---|---|
+| none | 12 |
+| `gmin=1e-9` | 10 |
+| `gmin=1e-9 rshunt=1e12` | 0 |
+
+Each failed run ended with "timestep too small" in its operating point after singular-matrix warnings. Both decks therefore carry `gmin=1e-9 rshunt=1e12`. The options change the operating point of every run, so they were compared at one point before they stayed in. The steady deck of commit c48c774 and copies of the deck of this commit with either option and with both ran at typ_85 and 3.0 V on the RC-extracted netlist of that set, two at a time with one ngspice thread each, while other simulations shared the machine.
+
+| Figure | Commit c48c774 | gmin alone | rshunt alone | Both options | Difference, both |
+|---|---|---|---|---|---|
+| vin_pk | 2.99964 V | 2.99965 V | 2.99976 V | 2.99975 V | +0.004 % |
+| vrec | 2.66597 V | 2.66596 V | 2.66607 V | 2.66606 V | +0.003 % |
+| vcr | 0.888762 | 0.888758 | 0.888762 | 0.888760 | 0.000 % |
+| pce_pct | 85.1383 % | 85.1361 % | 85.1336 % | 85.1347 % | -0.004 % |
+| qrev_pct | 1.45983 % | 1.46029 % | 1.45964 % | 1.45983 % | 0.000 % |
+| ibias_ua | 33.6868 uA | 33.6996 uA | 33.7108 uA | 33.7054 uA | +0.055 % |
+| ripple_mv | 51.449 mV | 51.459 mV | 51.482 mV | 51.481 mV | +0.062 % |
+| drive_v | 0.705634 V | 0.705634 V | 0.705659 V | 0.705657 V | +0.003 % |
+| turn_ons | not printed | 1 | 1 | 1 | |
+| ton_lag_ns | not printed | 1.72967 ns | 1.72994 ns | 1.72898 ns | |
+
+No figure moved by more than 0.07 %, within the 5 % that the bench issue allows the reverse charge and the 0.5 % it allows every other figure.
+
+The copy with the gmin alone did not settle in the same state everywhere. At typ_0 at all three inputs, at slow_0 at 3.0 V and 3.3 V and at fast_0 at 3.0 V it drew 3.7 to 4.7 uA more from `vcmp`, its PCE lay 2.5 to 2.9 points lower, and its startup run at fast_0 and 3.0 V printed 1000 us, because its loop phase ended at another VREC. Both copies with a shunt agree at those points within 0.7 uA and 0.4 points. Elsewhere the copy with the gmin alone and the copy with both options of this commit agree within 3 % in the reverse charge, and within 0.3 % at slow_85 and 3.3 V. Which node holds the second state was not traced. The cold start of the startup bench, which begins at rest, settles at all 18 points with both options.
+
+A shunt of 10 Gohm, `rshunt=1e10`, was tried first and ran the whole sign-off of 2026-12-23 without a failed run. At the point above it moved `ibias_ua` by +1.85 % and PCE by -0.27 %. Its reverse charge lay 24 % below that of both other copies at slow_85 and 3.3 V (1.60 % against 2.11 % and 2.12 %) and 15 % below at slow_0 and 2.5 V. A shunt that makes the reverse charge read low eases its row, so that value was dropped.
+
+At slow_0 and 3.0 V and 3.3 V, the copy with both options gives a reverse charge of 1.76 % and 2.06 %, against 1.46 % and 1.48 % with the 10 Gohm shunt, while their PCE and VCR agree within 0.2 % and their current within the 1.6 % that the 10 Gohm shunt adds. At these points a small change in the operating point moves the reverse pulse. Both figures lie far inside the 5 % of the row.
 
 ## Step study
 
