@@ -64,9 +64,9 @@ def is_supply(net):
     return net.split("__", 1)[0].lower() == "vcmp"
 
 
-# One meter feeds every PMOS of a branch. In the extracted netlist that joins the vcmp pieces of
-# those sources, which costs a few milliohms of wiring, while a meter for each of the 79 sources
-# made a steady run take over twenty times as long.
+# One meter feeds every PMOS of a branch. In the extracted netlist that shorts the vcmp wiring
+# between those sources, and moved ibias_ua by 0.12 % at fast_85 and 3.3 V, while a meter for
+# each of the 79 sources made a steady run take over twenty times as long.
 def metered(text):
     """Feeds the PMOS of each branch from vcmp through a 0 V meter and names the branches."""
     lines, meters, nodes = [], [], {}
