@@ -3,7 +3,7 @@ SIZES ?= design/rectifier.sizes.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views schematic layout test signoff study pending clean
+.PHONY: all setup views schematic layout test signoff study hand pending clean
 
 all: signoff
 
@@ -27,6 +27,10 @@ signoff: setup views
 # size sets of the design review on the extracted netlist, in copies under build/study
 study: setup
 	$(PYTHON) -m ottsize.study $(SETS)
+
+# sizing step 1, its sizes file and its report against the last whole sign-off run
+hand: setup
+	bin/ottsize size --step hand --sizes-out design/rectifier.hand.sizes.toml --report doc/sizing_step1.md
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -26,8 +26,10 @@ Findings of the first review
      - Step 1 of the sizing flow predicts the faulted figures, the faulted copy is run on the
        schematic first, and a second entry of the same patch is judged on VCR. The switch is
        never made smaller so that the fault lands.
-     - Sizing step 1 and its two sizing faults, a later issue; listed in ``signoff/pending``
-       under ``plan:faults``.
+     - The entries ``tail_current``, ``switch_width_pce`` and ``switch_width_vcr`` of
+       ``signoff/rectifier.toml``, with the predicted and simulated faulted figures in the section
+       Sizing faults below. The VCR entry is caught. The PCE entry is not, as found here, and the
+       tail entry is not, because one of its runs stops, and both stand in ``signoff/pending``.
    * - 2
      - 118 steady, 18 startup and 6 model runs at the first bench lengths do not fit 60 minutes
        of CI on two cores.
@@ -51,7 +53,7 @@ Findings of the first review
      - medium
      - The locked row is at 2.5 V. The 500-sample study at 2.5 V and 3.3 V comes later.
      - The qrev_mismatch row; ``make mc500`` is listed in ``signoff/pending`` under
-       ``plan:mc500``.
+       ``ottsize:mc500``.
    * - 5
      - The gate charge of the switches, about 0.18 uA per um of NMOS width at 3.3 V, was left
        out of the 30 uA budget of ``vcmp``.
@@ -80,7 +82,7 @@ Findings of the first review
      - The Optuna study did not repeat from its recorded seed.
      - medium
      - Ask and tell in fixed batches with a sampler seeded by seed and batch index.
-     - Sizing step 3, a later issue, listed under ``plan:sizing_step_3``.
+     - Sizing step 3, a later issue, listed under ``ottsize:sizing_step_3``.
 
 Cases of the second review
 --------------------------
