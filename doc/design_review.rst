@@ -144,7 +144,10 @@ and on the 40 samples of each mismatch row.
        it trips while the terminal is still falling towards zero. In the whole run the gate
        reaches half of ``vcmp`` 0.58 to 2.14 ns after the crossing, and 2.14 ns at slow_85 and
        2.5 V, where VCR is 0.866. The plan asks for the gate at its on level by the crossing there, and
-       that stands in ``signoff/pending`` until step 1 budgets the lag.
+       that stands in ``signoff/pending``. Step 1 budgets the lag as the lead of the turn-on level,
+       the output's fall and the chain delay, and puts it at 0.35 to 2.95 ns over its 16 predicted
+       points and at 2.04 ns at typ_85 and 3.0 V, where the whole run measured 1.73 ns. It has no
+       prediction at slow_85 and 2.5 V.
      - The vcr rows; ``ton_lag_ns``, printed by the steady bench and compared with its
        waveforms in ``tests/test_bench_figures.py``.
    * - 10
@@ -168,7 +171,10 @@ and on the 40 samples of each mismatch row.
        brought it to 35.3 % with the rest of those sizes (the size sets below). The reverse
        charge of the committed sizes is 1.40 % at typ_0 and 3.3 V and at most 2.29 % over the
        18 points.
-     - The qrev rows at typ_0 and slow_0. Step 1, a later issue, computes the bound itself.
+     - The qrev rows at typ_0 and slow_0. Step 1 computes the bound at each point. At typ_0
+       and 3.3 V the lag, the minimum on-time and the turn-off delay add up to 7.2 ns against
+       11.4 ns of window and allowed late opening, and the sum stays within its limit at all 16
+       predicted points (``doc/sizing_step1.md``).
    * - 12
      - The reverse charge is worst at 3.3 V, and mismatch was judged only at 2.5 V.
      - medium
@@ -451,3 +457,76 @@ charge at a different corner. Closing it needs the switch width, the comparator 
 logic sized together against conduction loss, gate charge, output slew and the minimum
 on-time, per corner, which is what steps 1 and 2 of the sizing flow compute. The row stays in
 ``signoff/pending`` with the figure of the whole run.
+
+Sizing faults
+~~~~~~~~~~~~~
+
+The two sizing faults of the plan are patches of the sizes file in ``tests/faults/``. The tail
+patch sets ``mirror_units`` from 30 to 3, so the output mirror of each comparator, its tail,
+carries a tenth of its current, and the turn-off threshold's current-density ratio falls from 15
+to 1.5 with it. The switch patch sets the width of ``switch_n`` from 40 to 10 um with its eight
+fingers kept. Step 1 predicted both copies at every row point (``doc/sizing_step1.md``, made by
+``make hand`` on 2026-12-23), and both copies ran once on the steady bench at all 18 row points
+on their RC-extracted netlists with ``signoff sim signoff/rectifier.toml steady --samples 0`` in
+worktrees of commit 0f4f082 on 2026-12-23. The table sets each copy's step 1 figures beside the
+simulated ones at the point that step 1 names the worst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 12 12 12 12 12
+
+   * - Copy and point
+     - Source
+     - VCR
+     - PCE
+     - qrev
+     - ``vcmp`` current
+     - input peak off target
+   * - switch W quartered, fast_85 and 2.5 V, the worst PCE and VCR of step 1
+     - step 1
+     - 0.722
+     - 63.0 %
+     - 19.5 %
+     - 32.7 uA
+     - held at target
+   * -
+     - steady run
+     - 0.789
+     - 76.3 %
+     - 3.69 %
+     - 26.9 uA
+     - 0.06 %
+   * - tail at one tenth, slow_0 and 3.3 V, the worst first-order reverse charge of step 1
+     - step 1
+     - no operating point
+     - no operating point
+     - 684 % at first order
+     - no operating point
+     - no operating point
+   * -
+     - steady run
+     - 0.645
+     - 18.7 %
+     - 69.1 %
+     - 50.4 uA
+     - 32.5 %
+
+Step 1 puts the quartered switch below both rows that its entries judge, PCE by 2 points and
+VCR by 0.13. The steady runs put its PCE at 71.1 % or more at all 18 points, least at slow_85
+and 2.5 V, and its VCR at 0.748 to 0.843, so only the VCR entry can catch it, as the first
+review found. Step 1 overstates the conduction loss of the narrow switch because it carries its
+late opening into a reverse charge five times the simulated one at this point, and it finds no
+operating point at six of the 18 points, among them slow_85 and 2.5 V where the runs are worst.
+
+Step 1 finds no single-cycle operating point for the tail copy at any point. Its comparator
+output then rises at a tenth of the slew, so the switch opens 7 to 17 ns after the current has
+reversed, and half the slope times that time squared is one to seven times the forward charge.
+The steady runs agree that the copy no longer works. Its amplitude loop left the input peak 19
+to 67 % off target at every point, the reverse charge reached 55 to 3434 % at 17 points, and the
+run at slow_0 and 3.0 V stopped with "timestep too small" in its first probe.
+
+The faults check of ``signoff run signoff/rectifier.toml --only faults`` on 2026-12-23 caught
+``switch_width_vcr`` with a VCR of 0.748 at slow_85 and 2.5 V. It did not catch
+``switch_width_pce``, and it did not catch ``tail_current``, because signoff counts a run that
+gives no value as no catch. Both misses stand in ``signoff/pending`` with these figures, and
+neither the design nor the patches were changed to make them land.

@@ -7,7 +7,6 @@ from pathlib import Path
 from ottsize import devices, hand, sizes, size, study
 from ottsize.hand import HandError
 
-ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = "design/rectifier.sizes.toml"
 LIMITS = "signoff/rectifier.limits.toml"
 VALUES = "tests/fixtures/values_626fa43.csv"

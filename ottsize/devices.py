@@ -1,9 +1,3 @@
-import os
-import re
-import shutil
-import subprocess
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -248,41 +242,12 @@ def parse(folder, corner_name, probe_list):
 
 def run(entry, sizes, folder, timeout=600):
     """Characterises the block's devices at one corner in its own folder with one ngspice thread."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    spiceinit = spice.pdk_root() / spice.KIT / "libs.tech/ngspice/.spiceinit"
-    if not spiceinit.is_file():
-        raise DeviceError(f"kit .spiceinit not found: {spiceinit}")
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     probe_list = probes(sizes)
-    (folder / "devices.sp").write_text(deck(entry, sizes, probe_list))
-    if shutil.which("ngspice") is None:
-        raise DeviceError("ngspice not found")
-    environment = dict(os.environ, PDK=spice.KIT, PDK_ROOT=str(spice.pdk_root()))
     try:
-        result = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, env=environment)
-    except subprocess.TimeoutExpired:
-        raise DeviceError(f"ngspice ran past {timeout} s in {folder}") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?m)^Error", result.stdout + result.stderr):
-        raise DeviceError(f"ngspice failed in {folder}; see run.log")
+        spice.batch(folder, "devices.sp", deck(entry, sizes, probe_list), timeout)
+    except spice.SpiceError as error:
+        raise DeviceError(str(error)) from None
     return parse(folder, entry["name"], probe_list)
-
-
-def corners(limits):
-    data = tomllib.loads(Path(limits).read_text())
-    return data.get("corner", [])
-
-
-def run_all(entries, sizes, folder, workers=None):
-    """One run folder and one ngspice thread for each corner, as many at a time as there are cores."""
-    workers = workers or os.cpu_count() or 1
-    with ThreadPoolExecutor(workers) as pool:
-        tables = pool.map(lambda entry: run(entry, sizes, Path(folder) / entry["name"]), entries)
-        return {table.corner: table for table in tables}
 
 
 def threshold(table, probe, length):
@@ -343,12 +308,3 @@ def on_resistance(table, switch, voltage):
     if not flow > 0:
         raise DeviceError(f"{table.corner} {switch}: no channel at {voltage:.3g} V")
     return LINEAR_VDS / flow
-
-
-def reverse_drop(table, current_per_width):
-    """Voltage below vss of a coil terminal whose switch is off and carries the given current per um."""
-    curve = table.curve("switch_n.reverse")
-    span = np.linspace(0, REVERSE_SPAN, len(curve))
-    if not 0 <= current_per_width <= curve[-1]:
-        raise DeviceError(f"{table.corner} switch_n: {current_per_width:.3g} A/um lies past the reverse sweep")
-    return float(np.interp(current_per_width, curve, span))

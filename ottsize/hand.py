@@ -1,6 +1,5 @@
 import bisect
 import math
-import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from ottsize import devices
-from ottsize.devices import DeviceError
+from ottsize.files import read_toml
 
 KIT = "ihp-sg13g2"
 PARAMETERS = ["f0", "l1", "q1", "rs", "l2", "q2", "kc", "rl", "cl"]
@@ -74,12 +73,7 @@ def number(value, where):
 
 def load_specification(path):
     path = Path(path)
-    if not path.is_file():
-        raise HandError(f"specification not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise HandError(f"{path}: not valid TOML: {error}") from None
+    data = read_toml(path, HandError, "specification")
     if data.get("kit") != KIT:
         raise HandError(f"{path}: kit {data.get('kit')!r} is not {KIT}, the only kit that step 1 knows")
 

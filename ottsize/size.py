@@ -1,6 +1,5 @@
 import csv
 import math
-import os
 import re
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor

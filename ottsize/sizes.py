@@ -1,6 +1,6 @@
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
+
+from ottsize.files import read_toml
 
 MOS_LENGTH = {"sg13_hv_nmos": (0.45, 10.0), "sg13_hv_pmos": (0.40, 10.0)}
 FINGER_WIDTH = (0.3, 10.0)
@@ -74,14 +74,7 @@ def fmt(value):
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizesError(f"sizes file not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: not valid TOML: {error}") from None
-    return Sizes(data, str(path))
+    return Sizes(read_toml(path, SizesError, "sizes file"), str(path))
 
 
 class Sizes:

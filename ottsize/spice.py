@@ -61,8 +61,9 @@ def figures(text):
     return found
 
 
-def run(deck, cells, limits, corner_name, vdd, folder, timeout=1800):
-    """Runs a bench deck the way the sign-off does, on one thread, and returns its printed figures."""
+def batch(folder, name, text, timeout):
+    """Runs one deck in a fresh folder with the kit's .spiceinit and one ngspice thread, and returns
+    what ngspice printed."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -71,21 +72,25 @@ def run(deck, cells, limits, corner_name, vdd, folder, timeout=1800):
     if not spiceinit.is_file():
         raise SpiceError(f"kit .spiceinit not found: {spiceinit}")
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-
-    body = Path(deck).read_text().split("\n", 1)[1]
-    netlist = Path(cells).read_text()
-    text = "\n".join([header(corner(limits, corner_name), vdd), netlist, body])
-    (folder / "run.sp").write_text(text)
+    (folder / name).write_text(text)
 
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice not found")
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()))
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                                 timeout=timeout, env=environment)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from None
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"(?m)^Error", result.stdout + result.stderr):
         raise SpiceError(f"ngspice failed in {folder}; see run.log")
-    return figures(result.stdout)
+    return result.stdout
+
+
+def run(deck, cells, limits, corner_name, vdd, folder, timeout=1800):
+    """Runs a bench deck the way the sign-off does, on one thread, and returns its printed figures."""
+    body = Path(deck).read_text().split("\n", 1)[1]
+    netlist = Path(cells).read_text()
+    text = "\n".join([header(corner(limits, corner_name), vdd), netlist, body])
+    return figures(batch(folder, "run.sp", text, timeout))

@@ -10,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 from ottsize import sizes
+from ottsize.files import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 SETS = ROOT / "study/size_sets.toml"
@@ -28,12 +29,7 @@ class StudyError(Exception):
 
 def load_sets(path=SETS):
     path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"size sets not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: {error}") from None
+    data = read_toml(path, StudyError, "size sets")
     found = data.get("set")
     if not isinstance(found, list) or not found:
         raise StudyError(f"{path}: no [[set]] entries")

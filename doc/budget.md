@@ -42,6 +42,24 @@ The clean-clone `.ci/run` of commit 1281f77 on 2026-12-23, with an empty HOME an
 
 Run alone on the same extracted netlist at typ_85 and 3.0 V with `ottsize.spice`, one ngspice thread and nothing else on the machine, the steady deck took 35.7 s and the startup deck 74.2 s. A steady run of Rectifier v1 therefore misses its cap of 25 s, where the first block's took 16.2 s. Its extracted netlist carries 25 devices in each comparator against 10 before, and the cap stands in `signoff/pending`. The 4,080 core-seconds of bench time of this run come to about 34 minutes on 2 cores, and with the unit tests and the checks of the block to about 40 minutes, within the 60 minutes of CI.
 
+## Sizing step 1 and the sizing faults
+
+The clean-clone `.ci/run` of commit 3987a46 on 2026-12-23, with an empty HOME and `CI=true`, ended in `SIGNOFF OPEN` with exit status 0 after 902 s on the 8 cores. Its unit tests took 125 s, the spec check 520 s and the faults check 251 s. The faults check reused the spec check's results for the clean copy and ran 18 steady runs in each of its three faulted copies.
+
+| Runs | Count | Median | Range | Core-seconds |
+|---|---|---|---|---|
+| steady, spec check | 104 | 28 s | 26 to 33 s | 2,910 |
+| startup, spec check | 18 | 61 s | 57 to 65 s | 1,103 |
+| steady, tail current at one tenth | 18 | 19 s | 17 to 21 s | 339 |
+| steady, switch W quartered, on pce | 18 | 27 s | 25 to 28 s | 488 |
+| steady, switch W quartered, on vcr | 18 | 27 s | 25 to 29 s | 489 |
+
+The 5,329 core-seconds of bench time come to 44 minutes on 2 cores, and with the unit tests, the views, the checks of the block and the three fault rebuilds to about 52 minutes, within the 60 minutes of CI. The tail copy's runs are shorter because its block no longer settles, and one of them stops early.
+
+`signoff run signoff/rectifier.toml --only faults`, run alone in a worktree of commit 0f4f082 with the three entries added, took 2,199 s, because with `--only` the check first reran every spec row on a clean copy (104 steady and 18 startup runs, 2,021 s at two runs at a time). That cost does not arise in a whole run.
+
+`make hand` ran step 1 in 15 min 29 s on the 8 cores, 59 minutes of processor time, for 158 predictions and 18 device runs. A device run of one corner takes 2.2 s alone. In the unit tests, `tests/test_hand.py` takes about 10 s and `tests/test_hand_simulation.py` about 30 s, its steady run and its prediction side by side.
+
 ## Projection of the plan's full count
 
 At the medians of commit 2e5a925, the plan's 158 steady runs take 2,812 core-seconds and its 18 startup runs 760. The 6 model runs are not built yet and are counted at their 60 s cap, 360 core-seconds. Each of the five fault copies is rebuilt in 2.4 s by `make views`, and its DRC, LVS and extraction took 10 s in the run above, so the copies add about 65 core-seconds. The total of about 4,000 core-seconds is 8.3 minutes on 8 cores, and with the unit tests, the views and the checks of the block itself the whole CI run comes to about 10 minutes, against the 30 minutes that the bench issue asks for. On 2 cores the same count takes about 33 minutes of bench time, within the 60 minutes of CI.

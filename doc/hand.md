@@ -85,5 +85,10 @@ Step 1 sizes the two switches and keeps every other size of its template. Each p
 | the whole of step 1 against a steady run of the schematic with the layout allowance, at typ_85 and 3.0 V, for VCR, PCE, `vcmp` current, reverse charge, turn-on lag and conduction window | `tests/test_hand_simulation.py` |
 | the drive amplitude against the start-point phasors of the steady deck | `tests/test_hand.py` |
 | the switch on-resistance against an operating point of the switch alone, and the gate charge against the first review's 6.5 fC per um | `tests/test_hand.py` |
+| the passive VREC at slow_0 and 2.5 V, and the sum of the two bias thresholds there, against the first review's 1.5 V and 1.44 V | `tests/test_hand.py` |
 
 The reverse charge is a listed miss. Step 1 gives 1.14 % at typ_85 and 3.0 V, where the schematic with the allowance gives 0.39 % and the extracted block 1.42 %.
+
+## Known limits
+
+The model has one periodic state per half cycle, so a block whose conduction alternates between a long and a short pulse has no operating point in it, and the report names such points. For the committed sizes these are slow_0 and slow_85 at 2.5 V, where the whole sign-off run measured a steady block. At the slow corners above 2.5 V and at typ_85 and 2.5 V step 1 lets the switch open after the current has reversed and puts the reverse charge at 3.9 to 7.9 %, against 1.4 to 2.0 % measured, and this drives the switch search, in which no pair keeps the margin of the reverse charge. The first-order reverse charge leaves out the on-resistance, so it gives nothing for a narrower switch.
