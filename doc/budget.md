@@ -54,7 +54,9 @@ The clean-clone `.ci/run` of commit 3987a46 on 2026-12-23, with an empty HOME an
 | steady, switch W quartered, on pce | 18 | 27 s | 25 to 28 s | 488 |
 | steady, switch W quartered, on vcr | 18 | 27 s | 25 to 29 s | 489 |
 
-The 5,329 core-seconds of bench time come to 44 minutes on 2 cores, and with the unit tests, the views, the checks of the block and the three fault rebuilds to about 52 minutes, within the 60 minutes of CI. The tail copy's runs are shorter because its block no longer settles, and one of them stops early.
+The 5,329 core-seconds of bench time come to 44 minutes on 2 cores. The tail copy's runs are shorter because its block no longer settles, and one of them stops early.
+
+The clean-clone `.ci/run` of commit a5c97ff, the same code with one ngspice runner and one TOML reader, ran with all its processes held to two of the cores by `taskset -c 0,1`, with an empty HOME and `CI=true`. signoff then ran two benches at a time. It ended in `SIGNOFF OPEN` with exit status 0 after 2,982 s, 49.7 minutes, within the 60 minutes of CI. Its unit tests took 130 s, the spec check 2,008 s and the faults check 838 s, and both checks judged every item as the run above did.
 
 `signoff run signoff/rectifier.toml --only faults`, run alone in a worktree of commit 0f4f082 with the three entries added, took 2,199 s, because with `--only` the check first reran every spec row on a clean copy (104 steady and 18 startup runs, 2,021 s at two runs at a time). That cost does not arise in a whole run.
 

@@ -20,7 +20,7 @@ A threshold is the gate voltage at 100 nA times W/L. A lookup outside a sweep fa
 
 ## Link and conduction
 
-The coil current is taken as a sinusoid of amplitude I into C2 and the block, since the coils carry little harmonic current at their Q. While the block does not conduct, v(ac1, ac2) swings freely on C2. Conduction starts when it reaches VREC, and from then the block current follows from v(ac1, ac2) less VREC across the PMOS on-resistance and either the closed switch or the open switch's drain. The half cycle is integrated in 25 ps steps, and switch events fall inside a step where they occur. The periodic state is the source phase at which one half cycle ends where the previous one ended, found by bracketing and bisection.
+The coil current is taken as a sinusoid of amplitude I into C2 and the block, since the coils carry little harmonic current at their Q. While the block does not conduct, v(ac1, ac2) swings freely on C2. Conduction starts when it reaches VREC, and from then the block current follows from v(ac1, ac2) less VREC across the PMOS on-resistance and either the closed switch or the open switch's drain. The half cycle is integrated in 40 ps steps, and switch events fall inside a step where they occur. The periodic state is the source phase at which one half cycle ends where the previous one ended, found by bracketing and Brent's method.
 
 Two unknowns, VREC and I, are set so that the forward charge less the reverse charge of a half cycle carries the load and the `vcmp` current, and so that the largest v(ac1, ac2) is the target VIN,pk, each to 0.3 %. The drive amplitude and the primary and secondary currents follow from the phasors of the link at the fundamental, with the block as the resistance that takes the input power.
 
@@ -68,7 +68,7 @@ Step 1 comes before layout, so its layout figures add to each comparator net and
 | switch gate | 66.1 fF |
 | coil terminal to vrec | 46.1 fF |
 
-Without the allowance the comparator output of Rectifier v1 rises fast enough after the minimum on-time to open the switch about 3 ns after the crossing, and on the schematic the block alternates between a short and a long conduction (Design review, section Rectifier v1). The single-cycle model has no operating point there, and the report names such a point as having no prediction.
+Without the allowance, at typ_85 and a VREC of 2.2 to 2.6 V, the hand model of Rectifier v1 opens the switch 4 to 6 ns after the crossing while a pulse carries up to 10 pC. With 4 % more coil current the pulse carries 38 pC or more and the switch opens 14 ns after the crossing. The load takes about 19 pC per half cycle, between the two, and the schematic of the block does alternate between a short and a long conduction there (Design review, section Rectifier v1). The single-cycle model has no operating point in such a case, and the report names the point as having no prediction.
 
 ## Passive start-up
 
