@@ -148,10 +148,7 @@ def deck(entry, sizes, probe_list):
         f"xres r_in 0 0 rppd w={resistor.w:g}e-6 l={resistor.l:g}e-6 b=0",
     ]
 
-    direct = [f"i(vsat_{p.name}) i(vdio_{p.name})" for p in probe_list]
-    direct += [f"i(vbody{index}_{p.name})" for p in probe_list if p.device == NMOS for index in range(len(BODY))]
-    direct += ["i(vlin_switch_n) i(vrev_switch_n) i(vlin_switch_p) i(vres)"]
-    charge = [f"i(vgate_{p.name}) i(vdrain_{p.name})" for p in probe_list] + ["i(vload)"]
+    direct, charge = columns(probe_list)
     lines += [
         ".options method=gear",
         ".control",
@@ -165,6 +162,15 @@ def deck(entry, sizes, probe_list):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def columns(probe_list):
+    """Meter currents that the DC sweep and the charge ramp write, in their order."""
+    direct = [name for p in probe_list for name in (f"i(vsat_{p.name})", f"i(vdio_{p.name})")]
+    direct += [f"i(vbody{index}_{p.name})" for p in probe_list if p.device == NMOS for index in range(len(BODY))]
+    direct += ["i(vlin_switch_n)", "i(vrev_switch_n)", "i(vlin_switch_p)", "i(vres)"]
+    charge = [name for p in probe_list for name in (f"i(vgate_{p.name})", f"i(vdrain_{p.name})")]
+    return direct, charge + ["i(vload)"]
 
 
 def read_columns(path, names):
@@ -188,9 +194,7 @@ def read_columns(path, names):
 
 def parse(folder, corner_name, probe_list):
     folder = Path(folder)
-    direct_names = [name for p in probe_list for name in (f"i(vsat_{p.name})", f"i(vdio_{p.name})")]
-    direct_names += [f"i(vbody{index}_{p.name})" for p in probe_list if p.device == NMOS for index in range(len(BODY))]
-    direct_names += ["i(vlin_switch_n)", "i(vrev_switch_n)", "i(vlin_switch_p)", "i(vres)"]
+    direct_names, charge_names = columns(probe_list)
     data = read_columns(folder / "dc.txt", direct_names)
     voltage = data[:, 0]
     expected = int(round(TOP / STEP)) + 1
@@ -217,8 +221,6 @@ def parse(folder, corner_name, probe_list):
         raise DeviceError(f"{corner_name}: the rppd segment carries no current at 1 V")
     table.resistor = 1.0 / at_one
 
-    charge_names = [name for p in probe_list for name in (f"i(vgate_{p.name})", f"i(vdrain_{p.name})")]
-    charge_names.append("i(vload)")
     data = read_columns(folder / "charge.txt", charge_names)
     time = data[:, 0]
     if abs(time[-1] - RAMP) > RAMP * 1e-3:

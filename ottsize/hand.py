@@ -255,8 +255,9 @@ class Comparator:
         held = w_latch * devices.current(self.table, latch, self.vcmp)
         node = (self.c_arm - self.wiring["arm"] - self.wiring["armb"]) / 2 + self.wiring["arm"] \
             + c("rect_cmp", "arm_enable", "gate")
+        released = devices.threshold(self.table, enable, l_enable)
         arm, elapsed, step = self.vcmp, 0.0, 5e-12
-        while arm > devices.threshold(self.table, enable, l_enable):
+        while arm > released:
             gate = min(ramp * elapsed, self.vcmp)
             arm -= (w_reset * devices.current(self.table, reset, gate) - held) * step / node
             arm = min(arm, self.vcmp)
@@ -643,8 +644,8 @@ def predict(sizes, table, entry, vdd, wiring=True, passive=False):
     # Each terminal that falls from VREC to vss draws the charge of its capacitance to vrec back
     # through the vrec pin, the drain junction of its own PMOS in the well on vrec and the wiring.
     displaced = switch_p.w * devices.charge(table, "switch_p", vrec, "drain") + wiring["terminal"] * vrec
-    fundamental, resistance, susceptance = fundamental_of(result, link, vrec, source)
-    drive, secondary, primary = link.drive(fundamental, resistance, susceptance)
+    fundamental, resistance = fundamental_of(result, link, source)
+    drive, secondary, primary = link.drive(fundamental, resistance, 0.0)
     figures = {
         "vrec": vrec,
         "vcr": vrec / vdd,
@@ -697,15 +698,13 @@ def late_opening(sizes, table, figures, wiring=True):
             "qrev_pct": 100 * reverse / (1e-12 * figures["charge_pc"])}
 
 
-def fundamental_of(result, link, vrec, source):
-    """Fundamental amplitude of v(ac1, ac2) and the block's resistance and susceptance at f0, from the
-    power and the reactive part of the coil current that the block takes."""
+def fundamental_of(result, link, source):
+    """Fundamental amplitude of v(ac1, ac2) and the block's resistance at f0. With the pulse near
+    the crest the fundamental is close to the amplitude of the free swing on C2, and the block is
+    taken as the resistance that draws the input power, with no susceptance of its own."""
     power = result["energy"] / (link.period / 2)
-    # the block current's fundamental is the coil current less the C2 current; with the pulse near
-    # the crest, the fundamental of v(ac1, ac2) is close to the amplitude of its free sinusoid
     fundamental = source / (link.w0 * link.c2)
-    resistance = fundamental * fundamental / (2 * power)
-    return fundamental, resistance, 0.0
+    return fundamental, fundamental * fundamental / (2 * power)
 
 
 def passive_headroom(sizes, table, entry, vdd):
