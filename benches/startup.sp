@@ -1,4 +1,4 @@
-* startup: active VREC from the amplitude loop, then a cold start with that drive held
+* startup: active VREC from the amplitude loop's probe, then a cold start with that drive held
 
 * link and load
 .param w0={2*3.141592653589793*f0} tper={1/f0}
@@ -7,7 +7,7 @@
 
 * Start point: VREC, the fundamental amplitude of v(ac1, ac2), and the block's input resistance and
 * susceptance at the fundamental. The first guess takes VREC as VIN,pk less 0.35 V, a PCE of 0.85
-* and no susceptance. The probes of the control script replace all four with what the block does.
+* and no susceptance. The probe of the control script replaces all four with what the block does.
 .param vstart={vdd-0.35} vfund={vdd} req={0.85*rl*vdd*vdd/(2*vstart*vstart)} bsus=0
 
 * Link state for v(ac1, ac2) = vfund sin(w0 t) across C2 and the block, from the phasors of the
@@ -24,7 +24,7 @@
 * The bench clamp sets CL to vstart in the operating point, which is why the decks need no .ic, and
 * lets go after nclamp cycles. At 10 A/V the load current moves it by less than 0.1 mV.
 .param nclamp=0.01
-.param tmax=0.25n tlimit=20u
+.param tmax=0.5n tlimit=20u
 
 * primary
 vamplitude amplitude 0 {a0}
@@ -62,13 +62,13 @@ vtarget target 0 {vdd}
 vstep step 0 {tmax}
 vlimit limit 0 {tlimit}
 
-* Gear integration, because trapezoidal ringing in the meter currents adds to the reverse charge.
-* The step study of doc/budget.md chose it with the 0.25 ns step. KLU halves the run time with the
-* same figures, but cannot run a deck with .ic. The operating point of the extracted Rectifier v1
-* failed in some runs with the nodes of its bias resistor segments running away. A gmin of 1 nS
-* alone did not hold them, and a shunt of 1 Tohm from every node to ground with it did.
+* Gear integration, as in the steady bench. This bench measures no reverse charge, and at 0.5 ns
+* its t90 lies within 0.03 % of that at 0.25 ns (doc/budget.md, section Step study). KLU halves the
+* run time with the same figures, but cannot run a deck with .ic. The operating point of the
+* extracted Rectifier v1 failed in some runs with the nodes of its bias resistor segments running
+* away. A gmin of 1 nS alone did not hold them, and a shunt of 1 Tohm from every node to ground
+* with it did.
 .options method=gear klu gmin=1e-9 rshunt=1e12
-.tran {tmax} {3*tper} 0 {tmax}
 
 .control
 let cycle = @vperiod[dc]
@@ -76,64 +76,73 @@ let goal = @vtarget[dc]
 let load = @rload[resistance]
 let tmax_carry = @vstep[dc]
 let limit_carry = @vlimit[dc]
-let stop_carry = 14*cycle
+let susceptance = 0.25*cycle/(2*pi*@lsecondary[inductance])
+
+let probe_cycles = 4
+let probe_stop = probe_cycles*cycle
 set carry_step = $&tmax_carry
 set carry_limit = $&limit_carry
 set carry_cycle = $&cycle
-set carry_stop = $&stop_carry
+set carry_probe_step = $&tmax_carry
+set carry_probe_stop = $&probe_stop
 
-* Amplitude loop. Each probe runs the three cycles of .tran from the start point, and its last
-* cycle sets the next one. VREC is the target less the measured drop from the input peak to VREC,
-* and the fundamental scales with the peak. req draws the power that RL and vcmp will take at the
-* target, at the block's measured efficiency, and bsus is the block's measured susceptance. The
-* second probe starts close to its own answer, and the drive that it leaves is held from then on.
-repeat 2
-  run
-  let ta = 2*cycle
-  let tb = 3*cycle
-  let angle = 2*pi*time/cycle
-  let magnitude = abs(v(ac1) - v(ac2))
-  let voltage_sin = (v(ac1) - v(ac2))*sin(angle)
-  let voltage_cos = (v(ac1) - v(ac2))*cos(angle)
-  let current_sin = i(vm1)*sin(angle)
-  let current_cos = i(vm1)*cos(angle)
-  let pinput = v(pin1)*i(vm1) + v(pin2)*i(vm2)
-  let pblock = v(vrec)*i(vmrec)
-  meas tran probe_peak max magnitude from=$&ta to=$&tb
-  meas tran probe_vrec avg v(vrec) from=$&ta to=$&tb
-  meas tran probe_vsin integ voltage_sin from=$&ta to=$&tb
-  meas tran probe_vcos integ voltage_cos from=$&ta to=$&tb
-  meas tran probe_isin integ current_sin from=$&ta to=$&tb
-  meas tran probe_icos integ current_cos from=$&ta to=$&tb
-  meas tran probe_input avg pinput from=$&ta to=$&tb
-  meas tran probe_block avg pblock from=$&ta to=$&tb
-  meas tran probe_cmp avg i(vmcmp) from=$&ta to=$&tb
-  let square = probe_vsin*probe_vsin + probe_vcos*probe_vcos
-  let vrec_next = goal - probe_peak + probe_vrec
-  let fund_next = goal*2*sqrt(square)/(cycle*probe_peak)
-  let power_next = (vrec_next*vrec_next/load + vrec_next*probe_cmp)*probe_input/probe_block
-  let req_next = fund_next*fund_next/(2*power_next)
-  let bsus_next = (probe_icos*probe_vsin - probe_isin*probe_vcos)/square
-  set carry_vrec = $&vrec_next
-  set carry_fund = $&fund_next
-  set carry_req = $&req_next
-  set carry_bsus = $&bsus_next
-  alterparam vstart = $carry_vrec
-  alterparam vfund = $carry_fund
-  alterparam req = $carry_req
-  alterparam bsus = $carry_bsus
-  reset
-  destroy all
-end
+* Amplitude loop. One probe runs from the first guess, long enough for the comparators to settle,
+* and its last cycle sets the start point and the drive, which is held from then on. VREC is the
+* target less the measured drop from the input peak to VREC, and the fundamental scales with the
+* peak. req draws the power that RL and vcmp will take at the target, at the block's measured
+* efficiency, and bsus is the block's measured susceptance.
+tran $carry_probe_step $carry_probe_stop 0 $carry_probe_step
+let tb = time[length(time) - 1]
+let ta = tb - cycle
+let angle = 2*pi*time/cycle
+let magnitude = abs(v(ac1) - v(ac2))
+let voltage_sin = (v(ac1) - v(ac2))*sin(angle)
+let voltage_cos = (v(ac1) - v(ac2))*cos(angle)
+let current_sin = i(vm1)*sin(angle)
+let current_cos = i(vm1)*cos(angle)
+let pinput = v(pin1)*i(vm1) + v(pin2)*i(vm2)
+let pblock = v(vrec)*i(vmrec)
+meas tran probe_peak max magnitude from=$&ta to=$&tb
+meas tran probe_vrec avg v(vrec) from=$&ta to=$&tb
+meas tran probe_vsin integ voltage_sin from=$&ta to=$&tb
+meas tran probe_vcos integ voltage_cos from=$&ta to=$&tb
+meas tran probe_isin integ current_sin from=$&ta to=$&tb
+meas tran probe_icos integ current_cos from=$&ta to=$&tb
+meas tran probe_input avg pinput from=$&ta to=$&tb
+meas tran probe_block avg pblock from=$&ta to=$&tb
+meas tran probe_cmp avg i(vmcmp) from=$&ta to=$&tb
+let square = probe_vsin*probe_vsin + probe_vcos*probe_vcos
+let vrec_next = goal - probe_peak + probe_vrec
+let shape = 2*sqrt(square)/(cycle*probe_peak)
+let efficiency = probe_block/(probe_input + (probe_input eq 0))
+let bsus_next = (probe_icos*probe_vsin - probe_isin*probe_vcos)/square
 
-* active operation with the drive held, as in the steady bench
-tran $carry_step $carry_stop 0 $carry_step
-let ta = 4*cycle
-let tb = 14*cycle
-meas tran vrec_active avg v(vrec) from=$&ta to=$&tb
+* A block that returns more charge than it passes, or none, gives a negative efficiency and with it
+* a start point that the solver cannot follow. Each correction is therefore held within bounds that
+* a rectifying block never reaches. The susceptance bound is a quarter of that of C2.
+let vrec_next = vrec_next + (0.2*goal - vrec_next)*(vrec_next lt 0.2*goal) + (goal - vrec_next)*(vrec_next gt goal)
+let shape = shape + (0.8 - shape)*(shape lt 0.8) + (1.2 - shape)*(shape gt 1.2)
+let efficiency = efficiency + (0.2 - efficiency)*(efficiency lt 0.2) + (1 - efficiency)*(efficiency gt 1)
+let bsus_next = bsus_next + (-susceptance - bsus_next)*(bsus_next lt -susceptance) + (susceptance - bsus_next)*(bsus_next gt susceptance)
+
+let fund_next = goal*shape
+let power_next = (vrec_next*vrec_next/load + vrec_next*probe_cmp)/efficiency
+let req_next = fund_next*fund_next/(2*power_next)
+set carry_vrec = $&vrec_next
+set carry_fund = $&fund_next
+set carry_req = $&req_next
+set carry_bsus = $&bsus_next
+alterparam vstart = $carry_vrec
+alterparam vfund = $carry_fund
+alterparam req = $carry_req
+alterparam bsus = $carry_bsus
+reset
+destroy all
+
+* The probe's start point is its measure of VREC in active operation at the target input, and
+* vectors of the probe's plot are gone after destroy, so the level passes as a variable.
 let drive_held = @vamplitude[dc]
-* vectors of the loop phase's plot are not seen from the next plot, so they pass as variables
-set carry_active = $&vrec_active
+set carry_active = $carry_vrec
 set carry_drive = $&drive_held
 
 * Cold start with the drive held, from a link at rest and an empty CL. The run goes on until the

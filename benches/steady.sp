@@ -1,4 +1,4 @@
-* steady: rectifier in the coil model at the target input amplitude, figures over ten carrier cycles
+* steady: rectifier in the coil model at the target input amplitude, figures over three cycles
 
 * link and load
 .param w0={2*3.141592653589793*f0} tper={1/f0}
@@ -7,7 +7,7 @@
 
 * Start point: VREC, the fundamental amplitude of v(ac1, ac2), and the block's input resistance and
 * susceptance at the fundamental. The first guess takes VREC as VIN,pk less 0.35 V, a PCE of 0.85
-* and no susceptance. The probes of the control script replace all four with what the block does.
+* and no susceptance. The probe of the control script replaces all four with what the block does.
 .param vstart={vdd-0.35} vfund={vdd} req={0.85*rl*vdd*vdd/(2*vstart*vstart)} bsus=0
 
 * Link state for v(ac1, ac2) = vfund sin(w0 t) across C2 and the block, from the phasors of the
@@ -24,7 +24,7 @@
 * The bench clamp sets CL to vstart in the operating point, which is why the decks need no .ic, and
 * lets go after nclamp cycles. At 10 A/V the load current moves it by less than 0.1 mV.
 .param nclamp=0.01
-.param tmax=0.25n
+.param tmax=0.25n tprobe=0.5n
 
 * primary
 vamplitude amplitude 0 {a0}
@@ -60,73 +60,94 @@ bclamp out 0 i=10*(v(out)-vstart)*(time<nclamp*tper)
 vperiod period 0 {tper}
 vtarget target 0 {vdd}
 vstep step 0 {tmax}
+vprobe probe 0 {tprobe}
 
 * Gear integration, because trapezoidal ringing in the meter currents adds to the reverse charge.
-* The step study of doc/budget.md chose it with the 0.25 ns step. KLU halves the run time with the
+* The step study of doc/budget.md chose it with the 0.25 ns step for the measured run. The probe
+* sets only the drive and the start point, and runs at 0.5 ns. KLU halves the run time with the
 * same figures, but cannot run a deck with .ic. The operating point of the extracted Rectifier v1
 * failed in some runs with the nodes of its bias resistor segments running away. A gmin of 1 nS
 * alone did not hold them, and a shunt of 1 Tohm from every node to ground with it did.
 .options method=gear klu gmin=1e-9 rshunt=1e12
-.tran {tmax} {3*tper} 0 {tmax}
 
 .control
 let cycle = @vperiod[dc]
 let goal = @vtarget[dc]
 let load = @rload[resistance]
 let tmax_carry = @vstep[dc]
-let stop_carry = 14*cycle
+let probe_step = @vprobe[dc]
+let susceptance = 0.25*cycle/(2*pi*@lsecondary[inductance])
+
+* lengths in carrier cycles
+let probe_cycles = 4
+let first = 4
+let cycles = 3
+
+let stop_carry = (first + cycles)*cycle
+let probe_stop = probe_cycles*cycle
 set carry_step = $&tmax_carry
 set carry_stop = $&stop_carry
+set carry_probe_step = $&probe_step
+set carry_probe_stop = $&probe_stop
 
-* Amplitude loop. Each probe runs the three cycles of .tran from the start point, and its last
-* cycle sets the next one. VREC is the target less the measured drop from the input peak to VREC,
-* and the fundamental scales with the peak. req draws the power that RL and vcmp will take at the
-* target, at the block's measured efficiency, and bsus is the block's measured susceptance. The
-* second probe starts close to its own answer, and the drive that it leaves is held from then on.
-repeat 2
-  run
-  let ta = 2*cycle
-  let tb = 3*cycle
-  let angle = 2*pi*time/cycle
-  let magnitude = abs(v(ac1) - v(ac2))
-  let voltage_sin = (v(ac1) - v(ac2))*sin(angle)
-  let voltage_cos = (v(ac1) - v(ac2))*cos(angle)
-  let current_sin = i(vm1)*sin(angle)
-  let current_cos = i(vm1)*cos(angle)
-  let pinput = v(pin1)*i(vm1) + v(pin2)*i(vm2)
-  let pblock = v(vrec)*i(vmrec)
-  meas tran probe_peak max magnitude from=$&ta to=$&tb
-  meas tran probe_vrec avg v(vrec) from=$&ta to=$&tb
-  meas tran probe_vsin integ voltage_sin from=$&ta to=$&tb
-  meas tran probe_vcos integ voltage_cos from=$&ta to=$&tb
-  meas tran probe_isin integ current_sin from=$&ta to=$&tb
-  meas tran probe_icos integ current_cos from=$&ta to=$&tb
-  meas tran probe_input avg pinput from=$&ta to=$&tb
-  meas tran probe_block avg pblock from=$&ta to=$&tb
-  meas tran probe_cmp avg i(vmcmp) from=$&ta to=$&tb
-  let square = probe_vsin*probe_vsin + probe_vcos*probe_vcos
-  let vrec_next = goal - probe_peak + probe_vrec
-  let fund_next = goal*2*sqrt(square)/(cycle*probe_peak)
-  let power_next = (vrec_next*vrec_next/load + vrec_next*probe_cmp)*probe_input/probe_block
-  let req_next = fund_next*fund_next/(2*power_next)
-  let bsus_next = (probe_icos*probe_vsin - probe_isin*probe_vcos)/square
-  set carry_vrec = $&vrec_next
-  set carry_fund = $&fund_next
-  set carry_req = $&req_next
-  set carry_bsus = $&bsus_next
-  alterparam vstart = $carry_vrec
-  alterparam vfund = $carry_fund
-  alterparam req = $carry_req
-  alterparam bsus = $carry_bsus
-  reset
-  destroy all
-end
+* Amplitude loop. One probe runs from the first guess, long enough for the comparators to settle,
+* and its last cycle sets the start point and the drive, which is held from then on. VREC is the
+* target less the measured drop from the input peak to VREC, and the fundamental scales with the
+* peak. req draws the power that RL and vcmp will take at the target, at the block's measured
+* efficiency, and bsus is the block's measured susceptance.
+tran $carry_probe_step $carry_probe_stop 0 $carry_probe_step
+let tb = time[length(time) - 1]
+let ta = tb - cycle
+let angle = 2*pi*time/cycle
+let magnitude = abs(v(ac1) - v(ac2))
+let voltage_sin = (v(ac1) - v(ac2))*sin(angle)
+let voltage_cos = (v(ac1) - v(ac2))*cos(angle)
+let current_sin = i(vm1)*sin(angle)
+let current_cos = i(vm1)*cos(angle)
+let pinput = v(pin1)*i(vm1) + v(pin2)*i(vm2)
+let pblock = v(vrec)*i(vmrec)
+meas tran probe_peak max magnitude from=$&ta to=$&tb
+meas tran probe_vrec avg v(vrec) from=$&ta to=$&tb
+meas tran probe_vsin integ voltage_sin from=$&ta to=$&tb
+meas tran probe_vcos integ voltage_cos from=$&ta to=$&tb
+meas tran probe_isin integ current_sin from=$&ta to=$&tb
+meas tran probe_icos integ current_cos from=$&ta to=$&tb
+meas tran probe_input avg pinput from=$&ta to=$&tb
+meas tran probe_block avg pblock from=$&ta to=$&tb
+meas tran probe_cmp avg i(vmcmp) from=$&ta to=$&tb
+let square = probe_vsin*probe_vsin + probe_vcos*probe_vcos
+let vrec_next = goal - probe_peak + probe_vrec
+let shape = 2*sqrt(square)/(cycle*probe_peak)
+let efficiency = probe_block/(probe_input + (probe_input eq 0))
+let bsus_next = (probe_icos*probe_vsin - probe_isin*probe_vcos)/square
 
-* the window is cycles 4 to 14
+* A block that returns more charge than it passes, or none, gives a negative efficiency and with it
+* a start point that the solver cannot follow. Each correction is therefore held within bounds that
+* a rectifying block never reaches. The susceptance bound is a quarter of that of C2.
+let vrec_next = vrec_next + (0.2*goal - vrec_next)*(vrec_next lt 0.2*goal) + (goal - vrec_next)*(vrec_next gt goal)
+let shape = shape + (0.8 - shape)*(shape lt 0.8) + (1.2 - shape)*(shape gt 1.2)
+let efficiency = efficiency + (0.2 - efficiency)*(efficiency lt 0.2) + (1 - efficiency)*(efficiency gt 1)
+let bsus_next = bsus_next + (-susceptance - bsus_next)*(bsus_next lt -susceptance) + (susceptance - bsus_next)*(bsus_next gt susceptance)
+
+let fund_next = goal*shape
+let power_next = (vrec_next*vrec_next/load + vrec_next*probe_cmp)/efficiency
+let req_next = fund_next*fund_next/(2*power_next)
+set carry_vrec = $&vrec_next
+set carry_fund = $&fund_next
+set carry_req = $&req_next
+set carry_bsus = $&bsus_next
+alterparam vstart = $carry_vrec
+alterparam vfund = $carry_fund
+alterparam req = $carry_req
+alterparam bsus = $carry_bsus
+reset
+destroy all
+
+* the window is cycles 4 to 7
 tran $carry_step $carry_stop 0 $carry_step
 
-let start = 4*cycle
-let finish = start + 10*cycle
+let start = first*cycle
+let finish = start + cycles*cycle
 let magnitude = abs(v(ac1) - v(ac2))
 let forward = (i(vmrec) + abs(i(vmrec)))/2
 let reverse = (abs(i(vmrec)) - i(vmrec))/2
@@ -137,14 +158,17 @@ let pinput = v(pin1)*i(vm1) + v(pin2)*i(vm2)
 let k = 0
 let peaks = 0
 let ratios = 0
-while k < 10
+while k < cycles
   let ta = start + k*cycle
   let tb = ta + cycle
   meas tran cycle_peak max magnitude from=$&ta to=$&tb
   meas tran charge_forward integ forward from=$&ta to=$&tb
   meas tran charge_reverse integ reverse from=$&ta to=$&tb
   let peaks = peaks + cycle_peak
-  let ratios = ratios + charge_reverse/charge_forward
+  * A cycle without forward charge counts as a ratio of 10, past any limit, instead of voiding
+  * the run with a division by zero.
+  let passed = charge_forward gt 0
+  let ratios = ratios + passed*charge_reverse/(charge_forward + 1 - passed) + 10*(1 - passed)
   let k = k + 1
 end
 
@@ -169,7 +193,7 @@ let time_after = time[1,$&last+1]
 let interval = time_after - time_before
 let samples = length(time_before)
 let most = 0
-let fewest = 10
+let fewest = cycles
 let latest = -never
 let strays = 0
 foreach side 1 2
@@ -194,7 +218,7 @@ foreach side 1 2
 
   * rises in each cycle
   let k = 0
-  while k < 10
+  while k < cycles
     let ta = start + k*cycle
     let tb = ta + cycle
     let count = nint(samples*mean((rise_time ge ta) and (rise_time lt tb)))
@@ -225,10 +249,10 @@ end
 let turn_ons = most*(fewest gt 0)
 let ton_lag_ns = 1e9*latest*(strays eq 0) + 1000*(strays gt 0)
 
-let vin_pk = peaks/10
+let vin_pk = peaks/cycles
 let vcr = vrec_mean/vin_pk
 let pce_pct = 100*power_load/power_input
-let qrev_pct = 100*ratios/10
+let qrev_pct = 100*ratios/cycles
 let ibias_ua = 1e6*current_cmp
 let ripple_mv = 1e3*(vrec_max - vrec_min)
 let vin_err_pct = 100*abs(vin_pk - goal)/goal

@@ -1,4 +1,8 @@
 import math
+import os
+import shutil
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,7 +17,9 @@ CELLS = ROOT / "tests/cases/rectifier.reference.spice"
 FIRST_BLOCK = ROOT / "tests/cases/first_block.spice"
 STEADY = ROOT / "benches/steady.sp"
 PERIOD = 1 / 13.56e6
-WINDOW = (4 * PERIOD, 14 * PERIOD)
+FIRST = 4
+CYCLES = 3
+WINDOW = (FIRST * PERIOD, (FIRST + CYCLES) * PERIOD)
 RL = 5000
 NO_LAG_NS = 1000
 
@@ -27,13 +33,20 @@ WAVES = {
 # The first block at fast_85 and 3.3 V is where the design review found two rises of each gate in
 # every cycle, and the held-off block never closes its switches. The first block at typ_85 and
 # 3.0 V repeats from cycle to cycle, so it carries the comparisons that Rectifier v1 misses there.
+# The tail-current copy is the sizes file with its planted fault, at the point where its extracted
+# run stopped in the faults check of commit ab872d3, and the draining block passes no charge at all.
+TAIL_CURRENT = "tail_current"
 RUNS = {
     "steady": ("steady", CELLS, "typ_85", 3.0),
     "startup": ("startup", CELLS, "typ_85", 3.0),
     "first_block_steady": ("steady", FIRST_BLOCK, "typ_85", 3.0),
     "first_block": (None, FIRST_BLOCK, "fast_85", 3.3),
     "held_off": (None, ROOT / "tests/cases/held_off_rectifier.spice", "typ_85", 3.0),
+    "tail_current": (None, TAIL_CURRENT, "slow_0", 3.0),
+    "draining": (None, ROOT / "tests/cases/draining_rectifier.spice", "typ_85", 3.0),
 }
+PRINTED = ["vin_pk", "vin_err_pct", "vrec", "vcr", "pce_pct", "qrev_pct", "ibias_ua", "ripple_mv", "drive_v",
+           "turn_ons", "ton_lag_ns"]
 
 # At typ_85 and 3.0 V the schematic Rectifier v1 alternates between a long and a short conduction
 # from one cycle to the next (Benches, section Hand comparison), so these three comparisons are
@@ -75,7 +88,7 @@ def downward(time, signal):
 
 
 # the largest count of one gate's rises in one cycle, or 0 when a gate misses a cycle
-def turn_ons(rises, start, cycle, cycles=10):
+def turn_ons(rises, start, cycle, cycles=CYCLES):
     counts = [np.count_nonzero((times >= start + k * cycle) & (times < start + (k + 1) * cycle))
               for times in rises for k in range(cycles)]
     return max(counts) if min(counts) > 0 else 0
@@ -103,12 +116,24 @@ def ton_lag_ns(rises, arms, crossings, start, stop):
     return latest
 
 
+def faulted_netlist(patch, folder):
+    """The schematic netlist of the sizes file with a planted fault of tests/faults applied."""
+    (folder / "design").mkdir(parents=True)
+    shutil.copy(ROOT / "design/rectifier.sizes.toml", folder / "design")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests/faults" / patch)], cwd=folder, check=True)
+    subprocess.run([sys.executable, "-m", "ottsize.schematic", "design/rectifier.sizes.toml", "xschem"], cwd=folder,
+                   check=True, capture_output=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+    return folder / "xschem/rectifier.spice"
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("figures")
+    tail_current = faulted_netlist("tail_current.patch", folder / "tail_current_copy")
 
     def one(name):
         bench, cells, corner, vdd = RUNS[name]
+        cells = tail_current if cells == TAIL_CURRENT else cells
         deck = with_waves(bench, name, folder) if bench else STEADY
         run = folder / name
         return name, (spice.run(deck, cells, LIMITS, corner, vdd, run), run / f"{name}.txt")
@@ -224,6 +249,21 @@ def test_held_off_block_prints_no_turn_on(runs):
     assert figures["ton_lag_ns"] == NO_LAG_NS
 
 
+# A block that does not rectify must still run to the deck's last line, so that its rows fail
+# instead of voiding the run.
+@pytest.mark.parametrize("name", ["held_off", "tail_current", "draining"])
+def test_broken_block_prints_every_figure(runs, name):
+    figures, _path = runs[name]
+    print(f"{name}: " + ", ".join(f"{key} {figures[key]:.4g}" for key in PRINTED if key in figures))
+    assert sorted(figures) == sorted(PRINTED)
+
+
+def test_block_without_forward_charge_prints_a_failing_reverse_charge(runs):
+    figures, _path = runs["draining"]
+    assert figures["qrev_pct"] > 5
+    assert figures["pce_pct"] < 65
+
+
 # Made-up waves of one carrier cycle as (ns, V) corners, with vcmp at 2 V so that half of vcmp is
 # 1 V. Terminal 1 falls through zero at 32 ns, rises through zero at 51 ns and through 1 V at
 # 52 ns. Terminal 2 falls through zero at 12 ns and rises through 1 V at 27 ns. The dipping copy of
@@ -254,8 +294,8 @@ MADE_UP = {
     "single": (pulses([35.5]), pulses([15]), TERMINAL_1, 1, 3.5),
     "doubled_gate_1": (pulses([35.5], {6: [47.5]}), pulses([15]), TERMINAL_1, 2, 15.5),
     "doubled_gate_2": (pulses([35.5]), pulses([15], {6: [21]}), TERMINAL_1, 2, 9.0),
-    "doubled_before_window": (pulses([35.5], {3: [47.5]}), pulses([15]), TERMINAL_1, 1, 3.5),
-    "missing_cycle": (pulses([35.5]), pulses([15], skip={8}), TERMINAL_1, 0, 3.5),
+    "doubled_before_window": (pulses([35.5], {2: [47.5]}), pulses([15]), TERMINAL_1, 1, 3.5),
+    "missing_cycle": (pulses([35.5]), pulses([15], skip={6}), TERMINAL_1, 0, 3.5),
     "never": (pulses([35.5]), pulses([]), TERMINAL_1, 0, NO_LAG_NS),
     "below_half": (pulses([35.5]), pulses([15], top=0.99), TERMINAL_1, 0, NO_LAG_NS),
     "above_half": (pulses([35.5]), pulses([15], top=1.01), TERMINAL_1, 1, 3.5),
@@ -305,8 +345,10 @@ def made_up_deck(folder, name):
         ".control",
         "run",
         f"let cycle = {PERIOD!r}",
-        "let start = 4*cycle",
-        "let finish = start + 10*cycle",
+        f"let first = {FIRST}",
+        f"let cycles = {CYCLES}",
+        "let start = first*cycle",
+        "let finish = start + cycles*cycle",
         block,
         'echo "turn_ons = $&turn_ons"',
         'echo "ton_lag_ns = $&ton_lag_ns"',

@@ -1,4 +1,5 @@
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -171,6 +172,14 @@ def test_generated_sizes_file_says_so(template):
     assert found.device("rectifier", "XMP1").w == 140.0 and found.device("rectifier", "XMP1").ng == 28
 
 
+def test_generated_sizes_file_keeps_every_table_of_the_template(template):
+    text, _ = size.variant(SIZES.read_text(), size.switch_changes(template, 35.0, 140.0))
+    given = tomllib.loads(text)
+    generated = tomllib.loads(sizes_file(text, "design/rectifier.sizes.toml"))
+    assert generated.pop("source") != given.pop("source")
+    assert generated == given
+
+
 # The drive amplitude from Link.drive is held against the start-point phasors of the steady deck,
 # written out here from its .param lines, for the same fundamental, load and susceptance.
 @pytest.mark.parametrize("bsus", [0.0, 2e-4])
@@ -194,6 +203,17 @@ def test_device_figures(table):
     # the first review put the gate charge at about 6.5 fC per um of NMOS width from 0 to 2.9 V
     assert 1e15 * devices.charge(table, "switch_n", 2.9) == pytest.approx(6.5, rel=0.15)
     assert devices.on_resistance(table, "switch_n", 3.0) < devices.on_resistance(table, "switch_n", 2.0)
+
+
+# A made-up table with a decade of current for each swept body level, so that halfway between two
+# levels the log-linear share lies half a decade up.
+@pytest.mark.parametrize("body, decades", [(-0.75, 0.5), (0.375, 3.5)])
+def test_saturation_between_body_levels_is_log_linear(body, decades):
+    unit = np.array([1e-9, 1e-7, 1e-5])
+    curves = {"n1.saturation@-1": unit, "n1.saturation@-0.5": 10 * unit, "n1.saturation": 100 * unit,
+              "n1.saturation@0.25": 1e3 * unit, "n1.saturation@0.5": 1e4 * unit}
+    table = devices.Table("typ_85", np.array([0.5, 1.0, 1.5]), curves)
+    assert devices.saturation(table, "n1", body) == pytest.approx(unit * 10 ** decades, rel=1e-9)
 
 
 def test_lookup_outside_the_sweep_fails(table):

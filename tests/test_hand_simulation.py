@@ -13,7 +13,7 @@ CELLS = ROOT / "tests/cases/rectifier.reference.spice"
 STEADY = ROOT / "benches/steady.sp"
 POINT = ("typ_85", 3.0)
 PERIOD = 1 / 13.56e6
-WINDOW = (4 * PERIOD, 14 * PERIOD)
+WINDOW = (4 * PERIOD, 7 * PERIOD)
 SIGNALS = "v(pin1) v(pin2) i(vmrec)"
 
 # Step 1 predicts the layout case, the block with the wiring capacitance of the extracted

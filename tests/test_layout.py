@@ -348,22 +348,31 @@ def drawn_tracks(channel, ports):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layout")
-    lines, channels = [], []
+    lines, channels, switches = [], [], {}
     draw = layout.Channel.draw
+    build_block = layout.build_block
 
     def recording_draw(channel, cell, y0, ports=None):
         channels.append((cell.name, drawn_tracks(channel, ports)))
         return draw(channel, cell, y0, ports)
 
+    # the extent and the ring of each switch, in the block's coordinates
+    def recording_build_block(sizes, rules, geometry, devices):
+        found = build_block(sizes, rules, geometry, devices)
+        for name, key, place in found[0].devices:
+            switches[name] = (place.box(geometry[key].extent), place.box(geometry[key].ring_outer))
+        return found
+
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(layout.Channel, "draw", recording_draw)
+        patch.setattr(layout, "build_block", recording_build_block)
         area = layout.generate(SIZES, folder, log=lines.append)
-    return folder, lines, area, channels
+    return folder, lines, area, channels, switches
 
 
 @needs_magic
 def test_layout_holds_the_sizes_of_the_file(built):
-    folder, lines, area, _channels = built
+    folder, lines, area, *_rest = built
     loaded = sizes.load(SIZES)
     drawn = drawn_devices((folder / "rectifier.tcl").read_text())
     totals = defaultdict(float)
@@ -408,7 +417,7 @@ def test_layout_holds_the_sizes_of_the_file(built):
 
 @needs_magic
 def test_drawn_pair_is_common_centroid(built):
-    folder, lines, _area, _channels = built
+    folder, lines, *_rest = built
     places = drawn_places((folder / "rectifier.tcl").read_text(), "rect_cmp")
     y = places["XDUM1"][1]
     row = [name for name, (x, y_name) in sorted(places.items(), key=lambda item: item[1][0]) if y_name == y]
@@ -423,9 +432,19 @@ def test_drawn_pair_is_common_centroid(built):
 
 @needs_magic
 def test_bias_and_references_lie_beside_still_nets(built):
-    *_rest, channels = built
+    *_rest, channels, _switches = built
     assert {name for name, _ in channels} == {"rect_cmp", "rect_bias", "rectifier"}
     nets = {(name, net) for name, tracks in channels for net, _start, _end in tracks}
     assert {("rect_cmp", "nr"), ("rect_cmp", "nh"), ("rect_cmp", "pb"), ("rectifier", "pb")} <= nets
     for name, tracks in channels:
         assert swinging_neighbours(tracks) == [], (name, [net for net, _start, _end in tracks])
+
+
+@needs_magic
+def test_switch_columns_lie_apart_by_the_column_gap(built):
+    *_rest, switches = built
+    gap = layout.Rules().length("switch", "column_gap")
+    left = [switches[name] for name in ("XMN1", "XMP1")]
+    right = [switches[name] for name in ("XMN2", "XMP2")]
+    assert max(extent.x2 for extent, _ring in left) < min(extent.x1 for extent, _ring in right)
+    assert max(ring.x2 for _extent, ring in left) + gap <= min(ring.x1 for _extent, ring in right)

@@ -11,12 +11,14 @@ DECK = ROOT / "benches/startup.sp"
 LIMIT_US = 20
 
 # Cold-start cases of the startup bench at typ_85 and 3.0 V on schematic stand-ins. Each run takes
-# about a minute on one thread, so the three run side by side.
+# up to a minute on one thread, so they run side by side.
 CASES = {
     "reference": ("tests/cases/rectifier.reference.spice", True),
     "no_startup": ("tests/cases/no_startup_rectifier.spice", False),
     "passive": ("tests/cases/passive_rectifier.spice", False),
+    "draining": ("tests/cases/draining_rectifier.spice", False),
 }
+PRINTED = ["vrec_active", "drive_v", "settled", "t_end_us", "t90_us"]
 
 
 @pytest.fixture(scope="module")
@@ -31,10 +33,13 @@ def results(tmp_path_factory):
         return dict(pool.map(one, CASES))
 
 
-# A block that stays passive in its loop phase too settles at its own passive VREC, so the startup
-# row alone passes it; the steady vcr row is what catches such a block. Listed in
+# A block that stays passive in its loop phase too is judged against its own passive VREC, so the
+# startup row alone does not catch it; the steady vcr row is what catches such a block. The single
+# probe puts its active level at 2.002 V, 2.7 % above the 1.949 V at which the deck of commit
+# ab872d3 saw it settle, and its cold start then stays outside the 3 % band, so this case fails the
+# row by a margin that a small change could undo, and is not held either way. Listed in
 # signoff/pending as ottsize:miss:startup_passive_block.
-PASSIVE_MISS = pytest.mark.xfail(strict=True, reason="t90 is judged against the loop phase's own VREC, which is passive here")
+PASSIVE_MISS = pytest.mark.xfail(strict=False, reason="t90 is judged against the loop phase's own VREC, which is passive here")
 
 
 @pytest.mark.parametrize("name", [pytest.param(name, marks=PASSIVE_MISS) if name == "passive" else name for name in CASES])
@@ -43,6 +48,11 @@ def test_startup_row(results, name):
     passes = CASES[name][1]
     assert (figures["t90_us"] <= LIMIT_US) == passes
     assert (figures["settled"] == 1) == passes
+
+
+@pytest.mark.parametrize("name", CASES)
+def test_every_figure_is_printed(results, name):
+    assert sorted(results[name]) == sorted(PRINTED)
 
 
 def test_failing_value_is_past_the_limit(results):

@@ -66,6 +66,8 @@ N -1200 470 -1200 440 {}
 N -1200 530 -1200 550 {}
 N -1000 470 -1000 440 {}
 N -1000 530 -1000 550 {}
+N -800 470 -800 440 {}
+N -800 530 -800 550 {}
 N -600 470 -600 440 {}
 N -600 530 -600 560 {}
 N -270 470 -270 440 {}
@@ -126,6 +128,9 @@ C {lab_pin.sym} -900 -110 0 1 {name=l28 sig_type=std_logic lab=p1c}
 C {vsource.sym} -1000 500 0 0 {name=vstep value=\{tmax\}}
 C {lab_pin.sym} -1000 440 0 0 {name=l35 sig_type=std_logic lab=step}
 C {gnd.sym} -1000 550 0 0 {name=l36 lab=0}
+C {vsource.sym} -800 500 0 0 {name=vprobe value=\{tprobe\}}
+C {lab_pin.sym} -800 440 0 0 {name=l43 sig_type=std_logic lab=probe}
+C {gnd.sym} -800 550 0 0 {name=l44 lab=0}
 C {vsource.sym} -600 500 0 0 {name=vset1 value="pwl(0 \{vc1+a0*dq/dm\} 1p 0)"}
 C {lab_pin.sym} -600 440 0 0 {name=l37 sig_type=std_logic lab=p1c}
 C {lab_pin.sym} -600 560 0 0 {name=l38 sig_type=std_logic lab=p1}

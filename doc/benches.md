@@ -38,29 +38,31 @@ Both decks also carry `gmin=1e-9 rshunt=1e12` in their options line, a conductan
 
 ## Amplitude loop
 
-The loop runs two probes before the measured run. A probe is a run of three cycles from the current start point, and its third cycle sets the next start point.
+The loop runs one probe before the measured run. The probe is a run of four cycles at a maximum step of 0.5 ns from the first guesses, and its fourth cycle sets the start point. Four cycles give the comparators' inner nodes time to leave the operating point, which holds them at their static levels, and to settle into their periodic state. After the probe the deck restarts from the start point that it left, with the drive `a0` that follows from it, and holds that drive.
 
-| Parameter | Set from the third cycle of the probe |
-|---|---|
-| vstart | the target `{vdd}` less the drop from the peak of abs(v(ac1) - v(ac2)) to the mean of v(vrec) |
-| vfund | the target times the ratio of the fundamental amplitude to that peak |
-| req | vfund^2 / (2 P), where P is the power that RL and `vcmp` draw at the new vstart, divided by the block's measured ratio of vrec-pin power to input power |
-| bsus | the imaginary part of the fundamental of i(vm1) over that of v(ac1, ac2) |
+| Parameter | Set from the fourth cycle of the probe | Bound |
+|---|---|---|
+| vstart | the target `{vdd}` less the drop from the peak of abs(v(ac1) - v(ac2)) to the mean of v(vrec) | 0.2 to 1 times the target |
+| vfund | the target times the ratio of the fundamental amplitude to that peak | ratio 0.8 to 1.2 |
+| req | vfund^2 / (2 P), where P is the power that RL and `vcmp` draw at the new vstart, divided by the block's measured ratio of vrec-pin power to input power | ratio 0.2 to 1 |
+| bsus | the imaginary part of the fundamental of i(vm1) over that of v(ac1, ac2) | a quarter of the susceptance of C2 either way |
 
-The first probe starts from the guesses and the second from what the first measured, so the second runs close to its own answer. After it, the deck restarts from the start point that the second probe left, with the drive `a0` that follows from it, and holds that drive. The ratio of the fundamental to the peak carries the dip of the coil terminals below ground at turn-on, which the peak counts and the fundamental does not. The susceptance keeps the start from exciting the beat of the two coupled resonances, whose period is about 1/kc carrier cycles. `doc/budget.md` names the runs that showed the need for both.
+The ratio of the fundamental to the peak carries the dip of the coil terminals below ground at turn-on, which the peak counts and the fundamental does not. The susceptance keeps the start from exciting the beat of the two coupled resonances, whose period is about 1/kc carrier cycles. `doc/budget.md` names the runs that showed the need for both.
+
+The bounds keep the start point one that the solver can follow when the block does not rectify. A block that returns more charge through its `vrec` pin than it passes has a negative ratio of vrec-pin power to input power, and without a bound the next start point asks the link for a negative input resistance. The extracted copy with the comparator tail at one tenth stopped that way with "timestep too small" in the faults check of commit ab872d3. The committed block stays inside every bound at every row point of the whole run that the Run-time budget names, so the bounds move none of its figures.
 
 ## Steady bench
 
-The window is cycles 4 to 14 of the measured run. The figures follow the Figures table of the plan.
+The measured run lasts seven cycles at a maximum step of 0.25 ns, and the window is its cycles 4 to 7. The first four cycles let the comparators settle again after the restart. The figures follow the Figures table of the plan.
 
 | Figure | Computed as |
 |---|---|
-| vin_pk | mean over the ten cycles of each cycle's peak of abs(v(ac1) - v(ac2)) |
+| vin_pk | mean over the three cycles of each cycle's peak of abs(v(ac1) - v(ac2)) |
 | vin_err_pct | 100 abs(vin_pk - vdd) / vdd, judged by the project's `drive` row at 1 % |
 | vrec | mean of v(vrec) |
 | vcr | vrec / vin_pk |
 | pce_pct | 100 mean(v(out) i(vmout)) / mean(v(pin1) i(vm1) + v(pin2) i(vm2)) |
-| qrev_pct | 100 times the mean over the ten cycles of reverse charge over forward charge through vmrec |
+| qrev_pct | 100 times the mean over the three cycles of reverse charge over forward charge through vmrec, where a cycle without forward charge counts as 10 |
 | ibias_ua | mean of i(vmcmp) |
 | ripple_mv | max minus min of v(vrec) |
 | drive_v | the held drive amplitude, printed for traceability |
@@ -71,15 +73,17 @@ A gate rise is a crossing of v(xdut.gn1) or v(xdut.gn2) upward through half of v
 
 Both figures are computed with nutmeg vector operations and no `meas`, so a gate that never rises or a terminal that crosses more than once cannot void a run. When a gate has no rise in the window, or a rise has no paired crossing, the deck prints `ton_lag_ns = 1000`, past any lag that a 73.7 ns cycle can hold.
 
+A block that does not rectify runs to the deck's last line and prints every figure. A cycle that passes no forward charge would divide by zero in the reverse charge, so it counts as a ratio of 10 and the figure lies past its limit. `tests/test_bench_figures.py` runs the deck on three such blocks on the schematic and holds each to printing every figure: the held-off block, the copy with the comparator tail at one tenth at slow_0 and 3.0 V, and a block that only draws CL down (`tests/cases/draining_rectifier.spice`), which prints a reverse charge of 1000 %.
+
 ## Startup bench
 
-The startup deck runs the same two probes and the same measured run, and takes the mean of v(vrec) over its cycles 4 to 14 as the active VREC. It then sets `vstart`, `vfund` and `nclamp` to zero, so that the coils, C1 and CL are at rest and the clamp does not act, restarts with the drive held at the loop's value, and switches the carrier on at t = 0.
+The startup deck runs the same probe, and takes the start VREC that the probe leaves as the active VREC, the target less the drop that the probe measured in active operation. It then sets `vstart`, `vfund` and `nclamp` to zero, so that the coils, C1 and CL are at rest and the clamp does not act, restarts with the drive held at the loop's value, and switches the carrier on at t = 0. The whole deck runs at a maximum step of 0.5 ns, since it measures no reverse charge, and the step study in the Run-time budget moved t90 by at most 0.03 % against 0.25 ns.
 
 The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the active VREC for ten cycles in a row, checked every five cycles, or until 20 us. `t90_us` is the last upward crossing of 90 % of the active VREC. When the run has not settled by 20 us, the deck prints `t90_us = 1000`, a value past the limit, so that the row fails and the run still counts.
 
 | Figure | Meaning |
 |---|---|
-| vrec_active | active VREC of the loop phase |
+| vrec_active | active VREC of the probe |
 | drive_v | the held drive amplitude |
 | settled | 1 when the cold start settled, else 0 |
 | t_end_us | time at which the run ended |
