@@ -28,16 +28,17 @@ Findings of the first review
        never made smaller so that the fault lands.
      - The entries ``tail_current``, ``switch_width_pce`` and ``switch_width_vcr`` of
        ``signoff/rectifier.toml``, with the predicted and simulated faulted figures in the section
-       Sizing faults below. The VCR entry is caught. The PCE entry is not, as found here, and the
-       tail entry is not, because one of its runs stops, and both stand in ``signoff/pending``.
+       Sizing faults below. The VCR and tail entries are caught. The PCE entry is not, as found
+       here, and stands in ``signoff/pending``.
    * - 2
      - 118 steady, 18 startup and 6 model runs at the first bench lengths do not fit 60 minutes
        of CI on two cores.
      - high
      - The benches start each run in the steady state of the link equations, with coil
-       currents, C1 voltage and VREC set in the operating point, and two probes of three cycles
-       set the start point and the drive from what the block does. KLU solves both decks. The
-       step study chose the largest step whose reverse charge lies within 5 % of the finest.
+       currents, C1 voltage and VREC set in the operating point, and one probe of four cycles
+       sets the start point and the drive from what the block does. The steady window is three
+       cycles. KLU solves both decks, and the measured steady run keeps the 0.25 ns step that the
+       step study chose.
      - ``doc/budget.md``, from the timed runs named there.
    * - 3
      - A comparator on a few microamperes needs about 2.5 ns against a reverse-charge budget
