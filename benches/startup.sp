@@ -119,7 +119,7 @@ let bsus_next = (probe_icos*probe_vsin - probe_isin*probe_vcos)/square
 
 * A block that returns more charge than it passes, or none, gives a negative efficiency and with it
 * a start point that the solver cannot follow. Each correction is therefore held within bounds that
-* a rectifying block never reaches. The susceptance bound is a quarter of that of C2.
+* the committed block stays well inside. The susceptance bound is a quarter of that of C2.
 let vrec_next = vrec_next + (0.2*goal - vrec_next)*(vrec_next lt 0.2*goal) + (goal - vrec_next)*(vrec_next gt goal)
 let shape = shape + (0.8 - shape)*(shape lt 0.8) + (1.2 - shape)*(shape gt 1.2)
 let efficiency = efficiency + (0.2 - efficiency)*(efficiency lt 0.2) + (1 - efficiency)*(efficiency gt 1)

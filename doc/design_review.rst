@@ -531,3 +531,12 @@ The faults check of ``signoff run signoff/rectifier.toml --only faults`` on 2026
 ``switch_width_pce``, and it did not catch ``tail_current``, because signoff counts a run that
 gives no value as no catch. Both misses stand in ``signoff/pending`` with these figures, and
 neither the design nor the patches were changed to make them land.
+
+The steady deck of commit 4d1b572 bounds the probe's corrections to the start point, so that a
+block that returns more charge through ``vrec`` than it passes no longer asks the link for a
+negative input resistance. The faults check of the clean-clone run of commit 1cb19f9 then ran
+every point of all three copies to the deck's last line and caught ``tail_current`` at all 18
+points, with a reverse charge of 61 to 80 %, a PCE of 10.4 to 22.9 % and the input peak 3.2 to
+24.6 % off target. The quartered switch kept PCE at 71.6 % or more, least at slow_85 and 2.5 V,
+where VCR is 0.754, so ``switch_width_pce`` stays in ``signoff/pending``. The Run-time budget
+gives both copies on both benches at every row point.

@@ -49,7 +49,7 @@ The loop runs one probe before the measured run. The probe is a run of four cycl
 
 The ratio of the fundamental to the peak carries the dip of the coil terminals below ground at turn-on, which the peak counts and the fundamental does not. The susceptance keeps the start from exciting the beat of the two coupled resonances, whose period is about 1/kc carrier cycles. `doc/budget.md` names the runs that showed the need for both.
 
-The bounds keep the start point one that the solver can follow when the block does not rectify. A block that returns more charge through its `vrec` pin than it passes has a negative ratio of vrec-pin power to input power, and without a bound the next start point asks the link for a negative input resistance. The extracted copy with the comparator tail at one tenth stopped that way with "timestep too small" in the faults check of commit ab872d3. The committed block stays inside every bound at every row point of the whole run that the Run-time budget names, so the bounds move none of its figures.
+The bounds keep the start point one that the solver can follow when the block does not rectify. A block that returns more charge through its `vrec` pin than it passes has a negative ratio of vrec-pin power to input power, and without a bound the next start point asks the link for a negative input resistance. The extracted copy with the comparator tail at one tenth stopped that way with "timestep too small" in the faults check of commit ab872d3. In the second whole run of commit 1cb19f9 in the Run-time budget, the 122 probes of the committed block, every row point, stretch point and mismatch sample of both benches, found a ratio of vrec-pin power to input power of 0.67 to 0.93, a ratio of the fundamental to the peak of 0.990 to 1.006, a start VREC of 0.76 to 0.91 times the target and a susceptance of at most 2.6 % of its bound, so the bounds moved none of its figures.
 
 ## Steady bench
 
