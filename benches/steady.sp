@@ -193,7 +193,7 @@ let time_after = time[1,$&last+1]
 let interval = time_after - time_before
 let samples = length(time_before)
 let most = 0
-let fewest = cycles
+let fewest = 10
 let latest = -never
 let strays = 0
 foreach side 1 2
