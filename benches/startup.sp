@@ -62,6 +62,9 @@ vtarget target 0 {vdd}
 vstep step 0 {tmax}
 vlimit limit 0 {tlimit}
 
+* only the vectors that the script reads are kept
+.save v(ac1) v(ac2) v(pin1) v(pin2) v(vrec) i(vm1) i(vm2) i(vmrec) i(vmcmp)
+
 * Gear integration, as in the steady bench. This bench measures no reverse charge, and at 0.5 ns
 * its t90 lies within 0.03 % of that at 0.25 ns (doc/budget.md, section Step study). KLU halves the
 * run time with the same figures, but cannot run a deck with .ic. The operating point of the
@@ -145,16 +148,17 @@ let drive_held = @vamplitude[dc]
 set carry_active = $carry_vrec
 set carry_drive = $&drive_held
 
-* Cold start with the drive held, from a link at rest and an empty CL. The run goes on until the
-* cycle mean of VREC has stayed within 3 % of the active VREC for ten cycles, or until tlimit. It is
-* checked every five cycles.
+* Cold start with the drive held, from a link at rest and an empty CL. VREC's ripple takes it
+* through 90 % of the active VREC about half a cycle before its lowest point stays above that level,
+* so the run goes on from the first crossing until v(vrec) has stayed above the level for a whole
+* cycle, checked once a cycle, or until tlimit.
 alterparam vstart = 0
 alterparam vfund = 0
 alterparam nclamp = 0
 reset
 alter vamplitude dc = $carry_drive
-let check_at = 5*$carry_cycle
-stop when time > $&check_at
+let level = 0.9*$carry_active
+stop when v(vrec) > $&level
 tran $carry_step $carry_limit 0 $carry_step
 
 * the run's own plot starts here
@@ -162,36 +166,22 @@ let vrec_active = $carry_active
 let cycle = $carry_cycle
 let drive_held = $carry_drive
 let level = 0.9*vrec_active
-let band = 0.03*vrec_active
-let chunk = 5*cycle
 let time_limit = $carry_limit
-let checked = 0
-let held = 0
-let settled = 0
+let reached = 0
 let running = 1
 while running > 0
   let now = time[length(time) - 1]
-  let complete = floor(now/cycle)
-  while checked < complete
-    let ta = checked*cycle
-    let tb = ta + cycle
-    meas tran cycle_mean avg v(vrec) from=$&ta to=$&tb
-    if abs(cycle_mean - vrec_active) < band
-      let held = held + 1
-    else
-      let held = 0
-    end
-    let checked = checked + 1
-  end
-  if held >= 10
-    let settled = 1
+  if now >= time_limit - cycle
     let running = 0
   else
-    if now >= time_limit - cycle
+    let ta = now - cycle
+    meas tran lowest min v(vrec) from=$&ta to=$&now
+    if lowest gt level
+      let reached = 1
       let running = 0
     else
       delete all
-      let check_at = now + chunk
+      let check_at = now + cycle
       stop when time > $&check_at
       resume
     end
@@ -199,18 +189,15 @@ while running > 0
 end
 
 * last upward crossing of 90 %
-meas tran vrec_highest max v(vrec)
 let t90_us = 1000
-if vrec_highest > level
+if reached > 0
   meas tran crossing when v(vrec)=$&level rise=last
-  if settled > 0
-    let t90_us = 1e6*crossing
-  end
+  let t90_us = 1e6*crossing
 end
 let t_end_us = 1e6*now
 echo "vrec_active = $&vrec_active"
 echo "drive_v = $&drive_held"
-echo "settled = $&settled"
+echo "reached = $&reached"
 echo "t_end_us = $&t_end_us"
 echo "t90_us = $&t90_us"
 .endc

@@ -159,10 +159,16 @@ def deck(probe_list):
     body = STEADY.read_text()
     if "\n.endc" not in body:
         raise SupplyError(f"{STEADY}: no .endc")
+    if "\n.control" not in body:
+        raise SupplyError(f"{STEADY}: no .control")
     added = []
     for k, (probe, _name) in enumerate(probe_list):
         added.append(f"meas tran supply{k} avg {probe} from=$&start to=$&finish")
         added.append(f'echo "supply{k} = $&supply{k}"')
+
+    # the deck keeps only the vectors that it reads, so the meters are saved as well
+    saved = "\n".join(f".save {probe}" for probe, _name in probe_list)
+    body = body.replace("\n.control", f"\n{saved}\n\n.control", 1)
     return body.replace("\n.endc", "\n" + "\n".join(added) + "\n.endc", 1)
 
 

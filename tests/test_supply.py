@@ -90,6 +90,22 @@ def test_missing_total_fails():
         supply.split({"supply0": 4.0e-6, "supply1": 1e-6}, PROBES)
 
 
+def test_meters_are_saved_before_the_script():
+    text = supply.deck(PROBES)
+    control = text.index("\n.control")
+    for probe, _name in PROBES:
+        assert 0 <= text.index(f".save {probe}\n") < control
+        assert f"avg {probe} from" in text[control:]
+
+
+def test_deck_without_control_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "steady.sp"
+    deck.write_text(supply.STEADY.read_text().replace("\n.control", "\n*control"))
+    monkeypatch.setattr(supply, "STEADY", deck)
+    with pytest.raises(supply.SupplyError, match="no .control"):
+        supply.deck(PROBES)
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         supply.measure(tmp_path / "none.spice", "typ_85", 3.0, tmp_path / "run")
