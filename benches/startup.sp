@@ -24,7 +24,7 @@
 * The bench clamp sets CL to vstart in the operating point, which is why the decks need no .ic, and
 * lets go after nclamp cycles. At 10 A/V the load current moves it by less than 0.1 mV.
 .param nclamp=0.01
-.param tmax=0.5n tlimit=20u
+.param tmax=0.75n tlimit=20u
 
 * primary
 vamplitude amplitude 0 {a0}
@@ -65,8 +65,8 @@ vlimit limit 0 {tlimit}
 * only the vectors that the script reads are kept
 .save v(ac1) v(ac2) v(pin1) v(pin2) v(vrec) i(vm1) i(vm2) i(vmrec) i(vmcmp)
 
-* Gear integration, as in the steady bench. This bench measures no reverse charge, and at 0.5 ns
-* its t90 lies within 0.03 % of that at 0.25 ns (doc/budget.md, section Step study). KLU halves the
+* Gear integration, as in the steady bench. This bench measures no reverse charge, and at 0.75 ns
+* its t90 lies within 0.07 % of that at 0.5 ns (doc/budget.md, section Step study). KLU halves the
 * run time with the same figures, but cannot run a deck with .ic. The operating point of the
 * extracted Rectifier v1 failed in some runs with the nodes of its bias resistor segments running
 * away. A gmin of 1 nS alone did not hold them, and a shunt of 1 Tohm from every node to ground
@@ -148,17 +148,16 @@ let drive_held = @vamplitude[dc]
 set carry_active = $carry_vrec
 set carry_drive = $&drive_held
 
-* Cold start with the drive held, from a link at rest and an empty CL. VREC's ripple takes it
-* through 90 % of the active VREC about half a cycle before its lowest point stays above that level,
-* so the run goes on from the first crossing until v(vrec) has stayed above the level for a whole
-* cycle, checked once a cycle, or until tlimit.
+* Cold start with the drive held, from a link at rest and an empty CL. The run goes on until the
+* cycle mean of VREC has stayed within 3 % of the active VREC for ten cycles, or until tlimit. It is
+* checked every five cycles.
 alterparam vstart = 0
 alterparam vfund = 0
 alterparam nclamp = 0
 reset
 alter vamplitude dc = $carry_drive
-let level = 0.9*$carry_active
-stop when v(vrec) > $&level
+let check_at = 5*$carry_cycle
+stop when time > $&check_at
 tran $carry_step $carry_limit 0 $carry_step
 
 * the run's own plot starts here
@@ -166,22 +165,36 @@ let vrec_active = $carry_active
 let cycle = $carry_cycle
 let drive_held = $carry_drive
 let level = 0.9*vrec_active
+let band = 0.03*vrec_active
+let chunk = 5*cycle
 let time_limit = $carry_limit
-let reached = 0
+let checked = 0
+let held = 0
+let settled = 0
 let running = 1
 while running > 0
   let now = time[length(time) - 1]
-  if now >= time_limit - cycle
+  let complete = floor(now/cycle)
+  while checked < complete
+    let ta = checked*cycle
+    let tb = ta + cycle
+    meas tran cycle_mean avg v(vrec) from=$&ta to=$&tb
+    if abs(cycle_mean - vrec_active) < band
+      let held = held + 1
+    else
+      let held = 0
+    end
+    let checked = checked + 1
+  end
+  if held >= 10
+    let settled = 1
     let running = 0
   else
-    let ta = now - cycle
-    meas tran lowest min v(vrec) from=$&ta to=$&now
-    if lowest gt level
-      let reached = 1
+    if now >= time_limit - cycle
       let running = 0
     else
       delete all
-      let check_at = now + cycle
+      let check_at = now + chunk
       stop when time > $&check_at
       resume
     end
@@ -189,15 +202,18 @@ while running > 0
 end
 
 * last upward crossing of 90 %
+meas tran vrec_highest max v(vrec)
 let t90_us = 1000
-if reached > 0
+if vrec_highest > level
   meas tran crossing when v(vrec)=$&level rise=last
-  let t90_us = 1e6*crossing
+  if settled > 0
+    let t90_us = 1e6*crossing
+  end
 end
 let t_end_us = 1e6*now
 echo "vrec_active = $&vrec_active"
 echo "drive_v = $&drive_held"
-echo "reached = $&reached"
+echo "settled = $&settled"
 echo "t_end_us = $&t_end_us"
 echo "t90_us = $&t90_us"
 .endc

@@ -206,7 +206,7 @@ def test_t90_is_the_last_upward_crossing(runs):
     crossing = time[last] + (level - vrec[last]) * (time[last + 1] - time[last]) / (vrec[last + 1] - vrec[last])
     print(f"t90 printed {figures['t90_us']:.4f} us, last upward crossing in the waveform {1e6 * crossing:.4f} us")
     assert 1e6 * crossing == pytest.approx(figures["t90_us"], abs=0.005)
-    assert figures["reached"] == 1
+    assert figures["settled"] == 1
 
 
 # The lag from the terminal's rising crossing or from the gate's falling edge lies more than 1 ns

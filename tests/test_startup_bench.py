@@ -18,7 +18,7 @@ CASES = {
     "passive": ("tests/cases/passive_rectifier.spice", False),
     "draining": ("tests/cases/draining_rectifier.spice", False),
 }
-PRINTED = ["vrec_active", "drive_v", "reached", "t_end_us", "t90_us"]
+PRINTED = ["vrec_active", "drive_v", "settled", "t_end_us", "t90_us"]
 
 
 @pytest.fixture(scope="module")
@@ -35,9 +35,9 @@ def results(tmp_path_factory):
 
 # A block that stays passive in its loop phase too is judged against its own passive VREC, so the
 # startup row alone does not catch it; the steady vcr row is what catches such a block. The single
-# probe puts its active level at 2.002 V, and the cold start reaches 90 % of that and stays above it,
-# so the case passes the row. It is kept as a listed miss that is not held either way, since the
-# deck of commit ab872d3, which waited for VREC to settle within 3 %, failed it. Listed in
+# probe puts its active level at 2.002 V, 2.7 % above the 1.949 V at which the deck of commit
+# ab872d3 saw it settle, and its cold start then stays outside the 3 % band, so this case fails the
+# row by a margin that a small change could undo, and is not held either way. Listed in
 # signoff/pending as ottsize:miss:startup_passive_block.
 PASSIVE_MISS = pytest.mark.xfail(strict=False, reason="t90 is judged against the loop phase's own VREC, which is passive here")
 
@@ -47,7 +47,7 @@ def test_startup_row(results, name):
     figures = results[name]
     passes = CASES[name][1]
     assert (figures["t90_us"] <= LIMIT_US) == passes
-    assert (figures["reached"] == 1) == passes
+    assert (figures["settled"] == 1) == passes
 
 
 @pytest.mark.parametrize("name", CASES)
