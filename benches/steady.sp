@@ -24,7 +24,7 @@
 * The bench clamp sets CL to vstart in the operating point, which is why the decks need no .ic, and
 * lets go after nclamp cycles. At 10 A/V the load current moves it by less than 0.1 mV.
 .param nclamp=0.01
-.param tmax=0.3n tprobe=0.5n
+.param tmax=0.29n tprobe=0.5n
 
 * primary
 vamplitude amplitude 0 {a0}
@@ -67,7 +67,7 @@ vprobe probe 0 {tprobe}
 .save i(vm1) i(vm2) i(vmrec) i(vmcmp) i(vmout)
 
 * Gear integration, because trapezoidal ringing in the meter currents adds to the reverse charge.
-* The step study of doc/budget.md chose it with the 0.3 ns step for the measured run. The probe
+* The step study of the Run-time budget chose it with the 0.29 ns step for the measured run. The probe
 * sets only the drive and the start point, and runs at 0.5 ns. KLU halves the run time with the
 * same figures, but cannot run a deck with .ic. The operating point of the extracted Rectifier v1
 * failed in some runs with the nodes of its bias resistor segments running away. A gmin of 1 nS

@@ -37,9 +37,9 @@ Findings of the first review
      - The benches start each run in the steady state of the link equations, with coil
        currents, C1 voltage and VREC set in the operating point, and one probe of four cycles
        sets the start point and the drive from what the block does. The steady window is three
-       cycles. KLU solves both decks, and the measured steady run keeps the 0.25 ns step that the
-       step study chose.
-     - ``doc/budget.md``, from the timed runs named there.
+       cycles. KLU solves both decks, and the measured steady run takes the 0.29 ns step that the
+       step study and the bench issue's comparison allow.
+     - The Run-time budget, from the timed runs named there.
    * - 3
      - A comparator on a few microamperes needs about 2.5 ns against a reverse-charge budget
        of about 1.2 ns.
@@ -48,7 +48,7 @@ Findings of the first review
        units of the reference mirror, so the switch opens while the coil current still flows
        forward.
      - The qrev rows at six corners and three inputs, the qrev_mismatch row, and the step
-       study in ``doc/budget.md``.
+       study of the Run-time budget.
    * - 4
      - The mismatch row sat at the input where the comparator is fastest.
      - medium
@@ -175,7 +175,7 @@ and on the 40 samples of each mismatch row.
      - The qrev rows at typ_0 and slow_0. Step 1 computes the bound at each point. At typ_0
        and 3.3 V the lag, the minimum on-time and the turn-off delay add up to 7.2 ns against
        11.4 ns of window and allowed late opening, and the sum stays within its limit at all 16
-       predicted points (``doc/sizing_step1.md``).
+       predicted points (Sizing step 1, section Predictions of the chosen switches).
    * - 12
      - The reverse charge is worst at 3.3 V, and mismatch was judged only at 2.5 V.
      - medium
@@ -459,6 +459,15 @@ logic sized together against conduction loss, gate charge, output slew and the m
 on-time, per corner, which is what steps 1 and 2 of the sizing flow compute. The row stays in
 ``signoff/pending`` with the figure of the whole run.
 
+Rectifier v1 has a second periodic state, in which it draws 13 to 15 % more ``vcmp`` current.
+The copy with gmin alone in the Solver options of the Run-time budget settled in it at six
+points at 0 C. Copies whose PMOS switch was drawn in fewer and wider fingers, with every size of
+the schematic unchanged, settled in it at slow_0 and 3.3 V with 10 um fingers, and at typ_85
+and 3.0 V, slow_0 and 3.3 V and fast_0 and 2.5 V with 7.5 um fingers, where ``ton_lag_ns`` grew
+by 6 to 33 %. Which node holds the state was not traced. Since a change of the layout alone
+moves the block into it, the switches keep their finger counts. Rectifier v2 changes how the
+comparator holds its states and is to be run against the same copies.
+
 Sizing faults
 ~~~~~~~~~~~~~
 
@@ -466,7 +475,7 @@ The two sizing faults of the plan are patches of the sizes file in ``tests/fault
 patch sets ``mirror_units`` from 30 to 3, so the output mirror of each comparator, its tail,
 carries a tenth of its current, and the turn-off threshold's current-density ratio falls from 15
 to 1.5 with it. The switch patch sets the width of ``switch_n`` from 40 to 10 um with its eight
-fingers kept. Step 1 predicted both copies at every row point (``doc/sizing_step1.md``, made by
+fingers kept. Step 1 predicted both copies at every row point (Sizing step 1, made by
 ``make hand`` on 2026-12-23), and both copies ran once on the steady bench at all 18 row points
 on their RC-extracted netlists with ``signoff sim signoff/rectifier.toml steady --samples 0`` in
 worktrees of commit 0f4f082 on 2026-12-23. The table sets each copy's step 1 figures beside the

@@ -28,6 +28,8 @@ The link is overcoupled, so from rest its coils ring up and beat for many carrie
 
 Both decks also carry `gmin=1e-9 rshunt=1e12` in their options line, a conductance of 1 nS across every junction in place of ngspice's 1 pS and a shunt of 1 Tohm from every node to ground. Without them the operating point of the measured run on the extracted Rectifier v1 failed after the probes in about one run of ten, with NaN node voltages and the nodes of the bias resistor segments running away. The Run-time budget records under Solver options the runs that chose the two values and what they change.
 
+Each deck keeps only the vectors that its control script reads, named on its `.save` lines. ngspice otherwise stores every node voltage and branch current of the RC-extracted netlist at every time point. The saved set changes no figure, and the steady deck printed the same figures with and without it at typ_85 and 3.0 V. A copy of a deck that reads another vector must save it too, as the supply split of `ottsize/supply.py` does for its meters.
+
 | Parameter | First guess | Meaning |
 |---|---|---|
 | vstart | vdd - 0.35 V | VREC at t = 0 |
@@ -47,13 +49,13 @@ The loop runs one probe before the measured run. The probe is a run of four cycl
 | req | vfund^2 / (2 P), where P is the power that RL and `vcmp` draw at the new vstart, divided by the block's measured ratio of vrec-pin power to input power | ratio 0.2 to 1 |
 | bsus | the imaginary part of the fundamental of i(vm1) over that of v(ac1, ac2) | a quarter of the susceptance of C2 either way |
 
-The ratio of the fundamental to the peak carries the dip of the coil terminals below ground at turn-on, which the peak counts and the fundamental does not. The susceptance keeps the start from exciting the beat of the two coupled resonances, whose period is about 1/kc carrier cycles. `doc/budget.md` names the runs that showed the need for both.
+The ratio of the fundamental to the peak carries the dip of the coil terminals below ground at turn-on, which the peak counts and the fundamental does not. The susceptance keeps the start from exciting the beat of the two coupled resonances, whose period is about 1/kc carrier cycles. The Run-time budget names the runs that showed the need for both.
 
 The bounds keep the start point one that the solver can follow when the block does not rectify. A block that returns more charge through its `vrec` pin than it passes has a negative ratio of vrec-pin power to input power, and without a bound the next start point asks the link for a negative input resistance. The extracted copy with the comparator tail at one tenth stopped that way with "timestep too small" in the faults check of commit ab872d3. In the second whole run of commit 1cb19f9 in the Run-time budget, the 122 probes of the committed block, every row point, stretch point and mismatch sample of both benches, found a ratio of vrec-pin power to input power of 0.67 to 0.93, a ratio of the fundamental to the peak of 0.990 to 1.006, a start VREC of 0.76 to 0.91 times the target and a susceptance of at most 2.6 % of its bound, so the bounds moved none of its figures.
 
 ## Steady bench
 
-The measured run lasts seven cycles at a maximum step of 0.25 ns, and the window is its cycles 4 to 7. The first four cycles let the comparators settle again after the restart. The figures follow the Figures table of the plan.
+The measured run lasts seven cycles at a maximum step of 0.29 ns, and the window is its cycles 4 to 7. The first four cycles let the comparators settle again after the restart. The figures follow the Figures table of the plan.
 
 | Figure | Computed as |
 |---|---|
@@ -77,7 +79,7 @@ A block that does not rectify runs to the deck's last line and prints every figu
 
 ## Startup bench
 
-The startup deck runs the same probe, and takes the start VREC that the probe leaves as the active VREC, the target less the drop that the probe measured in active operation. It then sets `vstart`, `vfund` and `nclamp` to zero, so that the coils, C1 and CL are at rest and the clamp does not act, restarts with the drive held at the loop's value, and switches the carrier on at t = 0. The whole deck runs at a maximum step of 0.5 ns, since it measures no reverse charge, and the step study in the Run-time budget moved t90 by at most 0.03 % against 0.25 ns.
+The startup deck runs the same probe at its own maximum step, and takes the start VREC that the probe leaves as the active VREC, the target less the drop that the probe measured in active operation. It then sets `vstart`, `vfund` and `nclamp` to zero, so that the coils, C1 and CL are at rest and the clamp does not act, restarts with the drive held at the loop's value, and switches the carrier on at t = 0. The whole deck runs at a maximum step of 0.75 ns, since it measures no reverse charge. In the step study of the Run-time budget, t90 at 0.75 ns lay within 0.07 % of that at 0.5 ns at seven points, and at 0.5 ns within 0.03 % of that at 0.25 ns at four.
 
 The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the active VREC for ten cycles in a row, checked every five cycles, or until 20 us. `t90_us` is the last upward crossing of 90 % of the active VREC. When the run has not settled by 20 us, the deck prints `t90_us = 1000`, a value past the limit, so that the row fails and the run still counts.
 
