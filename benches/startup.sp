@@ -24,7 +24,7 @@
 * The bench clamp sets CL to vstart in the operating point, which is why the decks need no .ic, and
 * lets go after nclamp cycles. At 10 A/V the load current moves it by less than 0.1 mV.
 .param nclamp=0.01
-.param tmax=0.75n tlimit=20u
+.param tmax=0.5n tlimit=20u
 
 * primary
 vamplitude amplitude 0 {a0}
@@ -65,12 +65,13 @@ vlimit limit 0 {tlimit}
 * only the vectors that the script reads are kept
 .save v(ac1) v(ac2) v(pin1) v(pin2) v(vrec) i(vm1) i(vm2) i(vmrec) i(vmcmp)
 
-* Gear integration, as in the steady bench. This bench measures no reverse charge, and at 0.75 ns
-* its t90 lies within 0.07 % of that at 0.5 ns (doc/budget.md, section Step study). KLU halves the
-* run time with the same figures, but cannot run a deck with .ic. The operating point of the
-* extracted Rectifier v1 failed in some runs with the nodes of its bias resistor segments running
-* away. A gmin of 1 nS alone did not hold them, and a shunt of 1 Tohm from every node to ground
-* with it did.
+* Gear integration, as in the steady bench. This bench measures no reverse charge, and at 0.5 ns
+* its t90 lies within 0.03 % of that at 0.25 ns (Run-time budget, section Step study). At 0.6 and
+* 0.75 ns the cold start of the schematic Rectifier v1 stopped with "timestep too small" at some
+* row points, which it did at none at 0.5 ns. KLU halves the run time with the same figures, but
+* cannot run a deck with .ic. The operating point of the extracted Rectifier v1 failed in some runs
+* with the nodes of its bias resistor segments running away. A gmin of 1 nS alone did not hold
+* them, and a shunt of 1 Tohm from every node to ground with it did.
 .options method=gear klu gmin=1e-9 rshunt=1e12
 
 .control
@@ -172,8 +173,17 @@ let checked = 0
 let held = 0
 let settled = 0
 let running = 1
+let before = -1
 while running > 0
   let now = time[length(time) - 1]
+
+  * A run that stopped on its own, such as one aborted with "timestep too small", does not move on
+  * when resumed, and would hold the loop forever. It ends the cold start unsettled.
+  if now <= before
+    let running = 0
+    break
+  end
+  let before = now
   let complete = floor(now/cycle)
   while checked < complete
     let ta = checked*cycle

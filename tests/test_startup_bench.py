@@ -64,3 +64,18 @@ def test_active_level_comes_from_the_loop_phase(results):
     # the bias of the no_startup copy runs from the loop phase's initial VREC, so its active level
     # matches the reference block's while its cold start never gets there
     assert results["no_startup"]["vrec_active"] == pytest.approx(results["reference"]["vrec_active"], rel=0.03)
+
+
+# At a maximum step of 0.75 ns the cold start of Rectifier v1 stops at fast_0 and 3.3 V with
+# "timestep too small", 0.87 us in. The deck must still end, unsettled, and print every figure.
+def test_aborted_cold_start_ends_unsettled(tmp_path):
+    deck = tmp_path / "startup.sp"
+    text = DECK.read_text()
+    assert ".param tmax=0.5n " in text
+    deck.write_text(text.replace(".param tmax=0.5n ", ".param tmax=0.75n "))
+    figures = spice.run(deck, ROOT / CASES["reference"][0], LIMITS, "fast_0", 3.3, tmp_path / "run", timeout=300)
+    assert "too small" in (tmp_path / "run/run.log").read_text(), "the case no longer aborts"
+    assert sorted(figures) == sorted(PRINTED)
+    assert figures["settled"] == 0
+    assert figures["t90_us"] > LIMIT_US
+    assert figures["t_end_us"] < LIMIT_US

@@ -79,9 +79,9 @@ A block that does not rectify runs to the deck's last line and prints every figu
 
 ## Startup bench
 
-The startup deck runs the same probe at its own maximum step, and takes the start VREC that the probe leaves as the active VREC, the target less the drop that the probe measured in active operation. It then sets `vstart`, `vfund` and `nclamp` to zero, so that the coils, C1 and CL are at rest and the clamp does not act, restarts with the drive held at the loop's value, and switches the carrier on at t = 0. The whole deck runs at a maximum step of 0.75 ns, since it measures no reverse charge. In the step study of the Run-time budget, t90 at 0.75 ns lay within 0.07 % of that at 0.5 ns at seven points, and at 0.5 ns within 0.03 % of that at 0.25 ns at four.
+The startup deck runs the same probe, and takes the start VREC that the probe leaves as the active VREC, the target less the drop that the probe measured in active operation. It then sets `vstart`, `vfund` and `nclamp` to zero, so that the coils, C1 and CL are at rest and the clamp does not act, restarts with the drive held at the loop's value, and switches the carrier on at t = 0. The whole deck runs at a maximum step of 0.5 ns, since it measures no reverse charge. In the step study of the Run-time budget, t90 at 0.5 ns lay within 0.03 % of that at 0.25 ns at four points. A longer step stopped the cold start of the schematic with "timestep too small" at some row points.
 
-The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the active VREC for ten cycles in a row, checked every five cycles, or until 20 us. `t90_us` is the last upward crossing of 90 % of the active VREC. When the run has not settled by 20 us, the deck prints `t90_us = 1000`, a value past the limit, so that the row fails and the run still counts.
+The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the active VREC for ten cycles in a row, checked every five cycles, or until 20 us. `t90_us` is the last upward crossing of 90 % of the active VREC. When the run has not settled by 20 us, the deck prints `t90_us = 1000`, a value past the limit, so that the row fails and the run still counts. A cold start that stops short of its next check, as a run aborted by the solver does, ends there unsettled and prints the same, with `t_end_us` at the time where it stopped.
 
 | Figure | Meaning |
 |---|---|
@@ -93,27 +93,27 @@ The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the
 
 ## Hand comparison
 
-`tests/test_bench_figures.py` runs both decks on the schematic netlist at typ_85 and 3.0 V with their waveforms written out, and recomputes the figures from the waveforms with numpy. The reference block is Rectifier v1, and the steady comparisons also run on the first block of commit c48c774, kept as its own case. The table holds the figures that `python3 -m pytest -q -s tests/test_bench_figures.py` printed on 2026-12-23 with the decks of this page, at commit 4d1b572.
+`tests/test_bench_figures.py` runs both decks on the schematic netlist at typ_85 and 3.0 V with their waveforms written out, and recomputes the figures from the waveforms with numpy. The reference block is Rectifier v1, and the steady comparisons also run on the first block of commit c48c774, kept as its own case. The table holds the figures that `python3 -m pytest -q -s tests/test_bench_figures.py` printed on 2026-12-24 with the decks of this page, at commit 55d9f73.
 
 | Figure | Block | Printed by the deck | From the waveforms | Agreement asked | Met |
 |---|---|---|---|---|---|
-| vrec | first block | 2.5803 V | mean of i(vmout) times RL, 2.5884 V | 3 % | yes |
-| vrec | Rectifier v1 | 2.4582 V | mean of i(vmout) times RL, 2.5367 V | 3 % | no, 3.2 % |
-| pce_pct | first block | 80.883 % | 1.3359 mW over 1.6516 mW | 1 % | yes |
-| pce_pct | Rectifier v1 | 82.802 % | 1.2476 mW over 1.5068 mW | 1 % | yes |
-| qrev_pct | first block | 0.278 % | charges of the window, 0.278 % | 5 % | yes |
-| qrev_pct | Rectifier v1 | 0.494 % | charges of the window, 0.459 % | 5 % | no, 7.6 % |
-| VREC drift | first block | not printed | mean of the window's last cycle less its first, -0.92 mV | within 2 mV | yes |
-| VREC drift | Rectifier v1 | not printed | the same, +6.71 mV | within 2 mV | no |
-| t90_us | Rectifier v1 | 0.8994 us | last upward crossing of 90 % of vrec_active, 0.8994 us | 5 ns | yes |
+| vrec | first block | 2.5802 V | mean of i(vmout) times RL, 2.5898 V | 3 % | yes |
+| vrec | Rectifier v1 | 2.4573 V | mean of i(vmout) times RL, 2.3419 V | 3 % | no, 4.9 % |
+| pce_pct | first block | 80.886 % | 1.3366 mW over 1.6524 mW | 1 % | yes |
+| pce_pct | Rectifier v1 | 82.724 % | 1.1511 mW over 1.3915 mW | 1 % | yes |
+| qrev_pct | first block | 0.273 % | charges of the window, 0.273 % | 5 % | yes |
+| qrev_pct | Rectifier v1 | 0.505 % | charges of the window, 0.495 % | 5 % | yes, 2.0 % |
+| VREC drift | first block | not printed | mean of the window's last cycle less its first, -1.02 mV | within 2 mV | yes |
+| VREC drift | Rectifier v1 | not printed | the same, +15.32 mV | within 2 mV | no |
+| t90_us | Rectifier v1 | 0.8998 us | last upward crossing of 90 % of vrec_active, 0.8998 us | 5 ns | yes |
 | turn_ons | Rectifier v1 | 1 | rises of each gate through half of v(pincmp), 1 in every cycle | equal | yes |
-| ton_lag_ns | Rectifier v1 | 0.5937 ns | rises against their paired crossings, 0.5937 ns | 0.01 ns | yes |
+| ton_lag_ns | Rectifier v1 | 0.5976 ns | rises against their paired crossings, 0.5976 ns | 0.01 ns | yes |
 
-The drift of the first block is less than half of the 4.4 mV of the deck of commit 9304e62, as the start point from the link phasors is meant to give. The drift of Rectifier v1 comes from the block. At this point its schematic does not repeat from one cycle to the next, because its sizes were set on the extracted netlist, where the comparator is slower. In the ten-cycle window of the deck of commit c48c774 the forward charge per cycle ran from 25 to 49 pC and the gates stayed on for 3.9 to 9.2 ns, and in every cycle each terminal dipped to between -0.35 and -0.53 V, the forward drop of the drain junction, so each switch opened while forward current still flowed. The printed reverse charge is the mean of the per-cycle ratios and the waveform's figure is the ratio of the window's charges, and these agree only as far as the cycles are alike. On Rectifier v1 the VREC, reverse-charge and drift comparisons are therefore listed misses that do not fail the test run (`xfail`), and the same comparisons must hold on the first block. PCE and `ibias_ua` must agree within 1 % on both blocks, so a factor of 2, a swapped meter or a window in the wrong place still shows on the block that is built.
+The drift of the first block is less than half of the 4.4 mV of the deck of commit 9304e62, as the start point from the link phasors is meant to give. The drift of Rectifier v1 comes from the block. At this point its schematic does not repeat from one cycle to the next, because its sizes were set on the extracted netlist, where the comparator is slower. In the ten-cycle window of the deck of commit c48c774 the forward charge per cycle ran from 25 to 49 pC and the gates stayed on for 3.9 to 9.2 ns, and in every cycle each terminal dipped to between -0.35 and -0.53 V, the forward drop of the drain junction, so each switch opened while forward current still flowed. The printed reverse charge is the mean of the per-cycle ratios and the waveform's figure is the ratio of the window's charges, and these agree only as far as the cycles are alike. On Rectifier v1 the VREC, reverse-charge and drift comparisons are therefore listed misses that do not fail the test run (`xfail`), and the same comparisons must hold on the first block. In the run of the table the reverse-charge comparison held on Rectifier v1, which the test run reports as an unexpected pass. PCE and `ibias_ua` must agree within 1 % on both blocks, so a factor of 2, a swapped meter or a window in the wrong place still shows on the block that is built.
 
-Rectifier v1 closes each switch once in every cycle at this point. In the waveform of the same run each gate rises at most 0.59 ns after its terminal's crossing. Paired with the terminal's rising zero crossing instead, the same rises give -13.8158 ns, and the gate's falling edges in place of its rises give 9.7429 ns, so either mistake would show as a miss.
+Rectifier v1 closes each switch once in every cycle at this point. In the waveform of the same run each gate rises at most 0.60 ns after its terminal's crossing. Paired with the terminal's rising zero crossing instead, the same rises give -13.8303 ns, and the gate's falling edges in place of its rises give 9.3250 ns, so either mistake would show as a miss.
 
-The same test runs the plain steady deck on two more blocks. The first block at fast_85 and 3.3 V, the point where the design review found two rises of each gate per cycle, printed `turn_ons = 2` and `ton_lag_ns = 8.497` in the run of the table. A block whose switch gates are held at vss through resistors prints `turn_ons = 0` and `ton_lag_ns = 1000` at typ_85 and 3.0 V.
+The same test runs the plain steady deck on two more blocks. The first block at fast_85 and 3.3 V, the point where the design review found two rises of each gate per cycle, printed `turn_ons = 2` and `ton_lag_ns = 8.451` in the run of the table. A block whose switch gates are held at vss through resistors prints `turn_ons = 0` and `ton_lag_ns = 1000` at typ_85 and 3.0 V.
 
 The figure block of the deck also runs alone on made-up waves, with v(pincmp) at 2 V and the window of cycles 4 to 7, and the numpy functions of the test run on the same waves. Terminal 1 falls through zero at 32 ns of each cycle and terminal 2 at 12 ns. Both must give the hand value of each case, and both did for all eleven cases in the run of the table.
 
