@@ -546,6 +546,8 @@ block that returns more charge through ``vrec`` than it passes no longer asks th
 negative input resistance. The faults check of the clean-clone run of commit 1cb19f9 then ran
 every point of all three copies to the deck's last line and caught ``tail_current`` at all 18
 points, with a reverse charge of 61 to 80 %, a PCE of 10.4 to 22.9 % and the input peak 3.2 to
-24.6 % off target. The quartered switch kept PCE at 71.6 % or more, least at slow_85 and 2.5 V,
-where VCR is 0.754, so ``switch_width_pce`` stays in ``signoff/pending``. The Run-time budget
-gives both copies on both benches at every row point.
+24.6 % off target. The faults check of the clean-clone run of commit c263dae on 2026-12-24
+caught it in the same way, with a reverse charge of 61.3 to 79.8 %. In both runs the quartered
+switch kept PCE at 71.6 % or more, least at slow_85 and 2.5 V, where VCR is 0.754 and 0.755, so
+``switch_width_pce`` stays in ``signoff/pending``. The Run-time budget gives both copies on both
+benches at every row point.

@@ -93,7 +93,7 @@ The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the
 
 ## Hand comparison
 
-`tests/test_bench_figures.py` runs both decks on the schematic netlist at typ_85 and 3.0 V with their waveforms written out, and recomputes the figures from the waveforms with numpy. The reference block is Rectifier v1, and the steady comparisons also run on the first block of commit c48c774, kept as its own case. The table holds the figures that `python3 -m pytest -q -s tests/test_bench_figures.py` printed on 2026-12-24 with the decks of this page, at commit 55d9f73.
+`tests/test_bench_figures.py` runs both decks on the schematic netlist at typ_85 and 3.0 V with their waveforms written out, and recomputes the figures from the waveforms with numpy. The reference block is Rectifier v1, and the steady comparisons also run on the first block of commit c48c774, kept as its own case. The table holds the figures that `python3 -m pytest -q -s tests/test_bench_figures.py` printed on 2026-12-24 with the decks of this page, at commit c263dae.
 
 | Figure | Block | Printed by the deck | From the waveforms | Agreement asked | Met |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The cold start runs until the cycle mean of v(vrec) has stayed within 3 % of the
 | qrev_pct | Rectifier v1 | 0.505 % | charges of the window, 0.495 % | 5 % | yes, 2.0 % |
 | VREC drift | first block | not printed | mean of the window's last cycle less its first, -1.02 mV | within 2 mV | yes |
 | VREC drift | Rectifier v1 | not printed | the same, +15.32 mV | within 2 mV | no |
-| t90_us | Rectifier v1 | 0.8998 us | last upward crossing of 90 % of vrec_active, 0.8998 us | 5 ns | yes |
+| t90_us | Rectifier v1 | 0.8994 us | last upward crossing of 90 % of vrec_active, 0.8994 us | 5 ns | yes |
 | turn_ons | Rectifier v1 | 1 | rises of each gate through half of v(pincmp), 1 in every cycle | equal | yes |
 | ton_lag_ns | Rectifier v1 | 0.5976 ns | rises against their paired crossings, 0.5976 ns | 0.01 ns | yes |
 

@@ -1,115 +1,127 @@
 # Run-time budget
 
-The plan gives each bench a cap on its single-threaded run time on the RC-extracted netlist, 25 s for a steady run and 80 s for a startup run, and the whole CI run must fit 60 minutes on 2 cores of the slower of two machines of one kind, which differ in speed by up to two to one. The bench cost is therefore held as the core-seconds of the whole `signoff run` against a baseline commit measured on the same machine just before. This page records the bench lengths, what they cost against commit ab872d3, the comparisons that let each change in, the changes that stayed out, the step studies and the earlier runs. Each figure names the run that made it. The machine of this page has 8 cores (AMD EPYC under KVM), and every run on it was made on 2026-12-23.
+The plan gives each bench a cap on its single-threaded run time on the RC-extracted netlist, 25 s for a steady run and 80 s for a startup run, and the whole CI run must fit 60 minutes on 2 cores of the slower of two machines of one kind, which differ in speed by up to two to one. The bench cost is therefore held as the core-seconds of the whole `signoff run` against a baseline commit measured on the same machine just before. This page records the bench lengths, what they cost against commit ab872d3, the comparisons that let each change in, the changes that stayed out, the step studies and the earlier runs. Each figure names the run that made it. The machine of this page has 8 cores (AMD EPYC under KVM). The runs of its first sections were made on 2026-12-24, and those of the Earlier runs section on 2026-12-23.
 
 ## Bench lengths
 
 | Bench | Probe | Measured part | Window |
 |---|---|---|---|
-| steady | 4 cycles at 0.5 ns | 7 cycles at 0.25 ns | cycles 4 to 7 |
+| steady | 4 cycles at 0.5 ns | 7 cycles at 0.29 ns | cycles 4 to 7 |
 | startup | 4 cycles at 0.5 ns | cold start at 0.5 ns until VREC has held within 3 % for ten cycles, 25 to 30 cycles at the row points | the whole cold start |
 
-A steady run simulates 11 carrier cycles, against 20 in commit ab872d3, and a startup run 4 cycles and its cold start, against 20 cycles and the cold start at 0.25 ns. `doc/benches.md` describes both decks.
+A steady run simulates 11 carrier cycles, against 20 in commit ab872d3, and a startup run 4 cycles and its cold start, against 20 cycles and the cold start at 0.25 ns. Both decks keep only the vectors that their control scripts read. The Benches document describes both decks.
 
 ## Bench cost against commit ab872d3
 
 ### Single runs
 
-Each deck ran alone at typ_85 and 3.0 V on the RC-extracted netlist of the committed sizes, with signoff's deck header for that point, the kit's `.spiceinit` and one ngspice thread, one run at a time, through `ottsize.spice`.
+Each deck ran alone at typ_85 and 3.0 V on one RC-extracted netlist of the committed sizes, through `ottsize.spice` with its deck header for that point, the kit's `.spiceinit` and one ngspice thread. The decks took turns, one run at a time, three times over. The table gives the median of the three runs and their range.
 
 | Deck | Steady | Startup |
 |---|---|---|
-| commit ab872d3 | 35.7 s | 67.9 s |
-| commit 4d1b572 | 14.8 s | 30.3 s |
-| ratio | 0.41 | 0.45 |
+| commit ab872d3 | 33.1 s, 32.5 to 39.2 s | 74.4 s, 71.5 to 85.9 s |
+| commit ec96100 | 14.9 s, 14.8 to 18.5 s | 29.7 s, 28.3 to 39.9 s |
+| commit d7345cb | 14.1 s, 13.5 to 14.3 s | 23.5 s, 23.2 to 26.1 s |
+| commit c263dae, the committed decks | 12.5 s, 12.5 to 13.0 s | 27.9 s, 27.5 to 31.2 s |
+| ratio of commit c263dae to commit ab872d3 | 0.38 | 0.38 |
 
-The steady figure of commit 4d1b572 is of its final deck, run once more after its window had moved to cycles 4 to 7.
+Commit ec96100 holds the decks of commit 4d1b572 with the turn-on count of commit 8a9540d. Commit d7345cb runs the measured steady run at 0.3 ns and the startup deck at 0.75 ns, and both its decks save only what they read. The committed decks take 0.29 ns in the measured steady run and 0.5 ns in the startup run, and save only what they read. The committed decks ran their three rounds after the third pair of whole runs below, about 80 minutes after the others. Their steady runs came out shorter than those of commit d7345cb although their step is shorter, so the machine's speed moved by more than the two decks differ.
 
 ### Whole runs
 
-Each run is `.ci/run` on a clean clone with an empty HOME, started from a shell with `CI=true`, with `signoff` timed by `/usr/bin/time`. Its core-seconds are the user and system time of `signoff run` and every process that it started. The core-seconds of a check are the sum of the time of its bench runs, each from the deck that signoff wrote to the last line of its log, since every run is one ngspice thread. Nothing else ran beside these runs, except four short simulations of this work, about 40 core-seconds, in the first minutes of the first baseline run.
+Each run is `.ci/run` on a clean clone with an empty HOME, started from a shell with `CI=true`, with `signoff` timed by `/usr/bin/time`. Its core-seconds are the user and system time of `signoff run` and every process that it started. The core-seconds of a check are the sum of the time of its bench runs, each from the deck that signoff wrote to the last line of its log, since every run is one ngspice thread. Nothing else ran on the machine beside these runs.
 
-| Figure | ab872d3, first | 1cb19f9, first | ab872d3, second | 1cb19f9, second |
-|---|---|---|---|---|
-| steady runs of the spec check, 104, core-seconds | 3,419 | 1,777 | 3,380 | 1,871 |
-| startup runs of the spec check, 18, core-seconds | 1,193 | 646 | 1,183 | 673 |
-| steady runs of the faults check, 54, core-seconds | 1,598 | 906 | 1,634 | 821 |
-| whole `signoff run`, core-seconds, user and system | 6,238 | 3,364 | 6,229 | 3,399 |
-| ratio of the whole `signoff run` to the baseline before it | | 0.539 | | 0.546 |
-| median steady run | 32.4 s | 16.8 s | 31.9 s | 17.2 s |
-| median startup run | 66.1 s | 34.7 s | 65.7 s | 38.4 s |
-| spec check | 596 s | 320 s | 588 s | 327 s |
-| faults check | 314 s | 175 s | 318 s | 162 s |
-| whole `.ci/run` | 1,062 s | 605 s | 1,060 s | 596 s |
+| Figure | ab872d3, first | d7345cb, first | ab872d3, second | d7345cb, second | ab872d3, third | c263dae, third |
+|---|---|---|---|---|---|---|
+| steady runs of the spec check, 104, core-seconds | 3,684 | 1,506 | 3,533 | 1,497 | 3,375 | 1,556 |
+| startup runs of the spec check, 18, core-seconds | 1,501 | 438 | 1,302 | 435 | 1,435 | 625 |
+| steady runs of the faults check, 54, core-seconds | 1,610 | 750 | 1,734 | 618 | 1,620 | 705 |
+| whole `signoff run`, core-seconds, user and system | 6,823 | 2,727 | 6,603 | 2,578 | 6,460 | 2,919 |
+| ratio of the whole `signoff run` to the baseline before it | | 0.400 | | 0.390 | | 0.452 |
+| median steady run | 34.9 s | 14.3 s | 33.0 s | 14.3 s | 32.0 s | 14.9 s |
+| median startup run | 83.6 s | 24.2 s | 71.5 s | 24.3 s | 79.5 s | 35.3 s |
+| longest steady and startup run of the spec check | 49.7 s, 102.5 s | 20.5 s, 28.0 s | 46.5 s, 78.7 s | 18.3 s, 28.6 s | 41.7 s, 88.9 s | 18.9 s, 42.4 s |
+| spec check | 669 s | 253 s | 626 s | 253 s | 618 s | 284 s |
+| faults check | 313 s | 148 s | 334 s | 123 s | 310 s | 139 s |
+| whole `.ci/run` | 1,139 s | 490 s | 1,105 s | 453 s | 1,070 s | 524 s |
+| whole `.ci/run`, core-seconds | 7,028 | 2,849 | 6,792 | 2,685 | 6,653 | 3,054 |
 
-The four runs ran one after the other in the order of the columns, the first pair started at 19:34 and 22:05 and the second at 22:17 and 22:38. Each ended in `SIGNOFF OPEN` with exit status 0. Commit 1cb19f9 has the decks of commit 4d1b572 and differs from it only in `.ci/run`, which waits for the dpkg lock, and in documents. The sum of a run's bench times lies within 1 % of its core-seconds, so nearly all of the cost is the benches. The two baseline runs agree within 0.2 %, while the two runs of 1cb19f9 differ by 1.0 %. An earlier form of the change, with one probe and a window of cycles 3 to 8, used 3,153 core-seconds in a whole `signoff run` started at 20:38, 0.505 of the first baseline, although each of its steady runs simulates one cycle more. Why the later runs of the shorter deck cost more was not traced.
+The six runs ran one after the other in the order of the columns. The first pair started at 00:02 and 00:21, the second at 00:42 and 01:01 and the third at 02:12 and 02:30, and the single runs above ran between the second pair and the third. Each run ended in `SIGNOFF OPEN` with exit status 0. The sum of a run's bench times lies within 2 % of its core-seconds, so nearly all of the cost is the benches. The baselines of these runs took 4 to 9 % more core-seconds than those of 2026-12-23 in the Earlier runs section, which is why the bench cost is held against a baseline of the same day and machine.
 
-The whole run uses 0.54 to 0.55 of the core-seconds of commit ab872d3, short of the half that the bench issue asks for. Every further step that was tried moved a figure past the issue's comparisons (section Changes that stayed out), and the ratio stands in `signoff/pending`.
+The whole run of the committed decks uses 0.452 of the core-seconds of commit ab872d3, within the half that the bench issue asks for, and the runs of commit d7345cb, with the startup deck at 0.75 ns, used 0.400 and 0.390. The startup runs of the committed decks cost 625 core-seconds against 435 to 438 at 0.75 ns. Every row is met or missed as in the baseline runs, and the faults check of each new run catches the tail-current entry, which the baseline's misses at slow_0 and 3.0 V with "timestep too small". Between the baseline and the new decks, the largest difference of each row in the third pair is 0.03 % for PCE, 0.04 % for VCR, 0.65 % for the `vcmp` current, 2.7 % for the reverse charge, 3.3 % for the ripple and 3.4 % for t90. The t90 difference lies at fast_85 and 3.0 V, where VREC dips below the 90 % level for about 2 ns after its first crossing at 0.939 us in the new decks, and the last upward crossing moves by half a cycle.
 
 ### Two cores
 
-Both commits ran `.ci/run` on a clean clone with an empty HOME and `CI=true`, each with all its processes held to two cores by `taskset`, ab872d3 on cores 0 and 1 and 4d1b572 on cores 2 and 3, side by side. Other work of this change used cores 4 to 7 meanwhile.
+Each commit ran `.ci/run` on a clean clone with an empty HOME and `CI=true`, with all its processes held to two cores by `taskset`. Commit ab872d3 ran on cores 0 and 1 from 01:12, beside commit d7345cb on cores 2 and 3 and the comparison runs and faulted copies of this page on cores 4 to 7. Commit c263dae ran on cores 0 and 1 after the third pair of whole runs, beside the faulted copies and the schematic runs on cores 4 to 7.
 
-| Step | ab872d3 | 4d1b572 |
-|---|---|---|
-| spec check | 2,436 s | 1,184 s |
-| faults check | 987 s | 523 s |
-| whole `signoff run` | 3,424 s | 1,708 s |
-| `signoff run`, core-seconds | 6,409 | 3,185 |
-| whole `.ci/run`, ending in `SIGNOFF OPEN` with exit status 0 | 3,571 s, 59.5 min | 1,824 s, 30.4 min |
+| Step | ab872d3 | d7345cb | c263dae |
+|---|---|---|---|
+| spec check | 2,485 s | 1,057 s | 1,051 s |
+| faults check | 970 s | 498 s | 463 s |
+| whole `signoff run` | 3,455 s | 1,555 s | 1,514 s |
+| `signoff run`, core-seconds | 6,513 | 2,901 | 2,832 |
+| whole `.ci/run`, ending in `SIGNOFF OPEN` with exit status 0 | 3,606 s, 60.1 min | 1,641 s, 27.4 min | 1,617 s, 26.9 min |
+| share of the two cores kept busy | 93 % | 92 % | 92 % |
 
-The second run started 5 minutes after the first, because the first held the dpkg lock when the second began and the second stopped at once; `.ci/run` now waits for the lock. On this machine the baseline fitted the 60 minutes only by 29 s.
+On this machine the baseline no longer fits the 60 minutes of CI. The committed decks take less than half of its time.
 
 ### Projection of the plan's full count
 
-The run of commit 1cb19f9 already holds 158 steady runs, the 104 of the spec check and the 54 of the three sizing faults, and 18 startup runs, which is the plan's count of those benches. The plan adds 36 schematic runs, both benches at the 18 row points. Run alone on the schematic netlist at four row points, a steady run took 5.5 to 7.5 s and a startup run 10.4 to 15.2 s, so they add about 18 x 7.5 + 18 x 15.2 = 409 core-seconds. The 6 model runs are not built yet and are counted at their 60 s cap, 360 core-seconds. The three layout faults rebuild their copy in about 3 s and run DRC, LVS and extraction in about 15 s, about 55 core-seconds in all.
+The whole run already holds the plan's count of steady and startup runs on the extracted netlist, 158 and 18. The plan adds 36 schematic runs, both benches at the 18 row points. They ran with the committed decks on the schematic netlist, four at a time on cores 4 to 7 beside the two-core run of commit c263dae, and took 3.7 to 8.0 s for a steady run and 7.7 to 77.3 s for a startup run. The longest is the cold start at slow_0 and 3.0 V, which on the schematic does not settle by 20 us. On the schematic these runs also found VCR between 0.764 and 0.838 at all 18 points and two turn-ons in a cycle at five, which Rectifier v2 is to mend. The 6 model runs are not built yet and are counted at their 60 s cap. The three layout faults rebuild their copy in about 3 s and run DRC, LVS and extraction in about 15 s, about 55 core-seconds in all.
 
 | Part | Core-seconds |
 |---|---|
-| the whole `.ci/run` of commit 1cb19f9, second run, user and system | 3,549 |
-| 36 schematic runs | 409 |
+| the whole `.ci/run` of commit c263dae, third pair, user and system | 3,054 |
+| 36 schematic runs | 352 |
 | 6 model runs at their cap | 360 |
 | 3 layout faults | 55 |
-| the plan's full count on this machine | 4,373 |
-| at twice the core-seconds, on 2 cores | 4,373 s |
+| the plan's full count on this machine | 3,820 |
+| at twice the core-seconds, on 2 cores | 3,820 s |
 
-At twice the measured core-seconds the plan's full count takes 73 minutes on 2 cores, with both cores busy all the time, over the 60 minutes of CI. The two-core run above kept its two cores busy for 91 % of its time, which would make it longer still. The projection stands in `signoff/pending`.
+At twice the measured core-seconds the plan's full count takes 63.7 minutes on 2 cores with both cores busy all the time. The two-core run of commit c263dae kept its two cores busy for 92 % of its time, which would make it longer still. The startup deck at 0.75 ns would take off about 190 core-seconds and bring the count to about 60 minutes, but it stops the cold start of the schematic at three row points (section Step study). The projection stands in `signoff/pending`, and the next lever is the device count of the Rectifier v2 comparator.
 
 ### Comparison with the decks of commit ab872d3
 
-The bench issue lets a change in when, at one extracted point, the reverse charge lies within 5 % of the committed deck's, every other printed figure within 0.5 %, and VREC's drift across the window is no larger than now. The point is typ_85 and 3.0 V, with the single runs above. The drift is the mean of v(vrec) over the last cycle of the window less that over the first, read from waveforms of the same decks with v(vrec) written out.
+The bench issue lets a change in when, at one extracted point, the reverse charge lies within 5 % of the committed deck's, every other printed figure within 0.5 %, and VREC's drift across the window is no larger than now. The point is typ_85 and 3.0 V. The drift is the mean of v(vrec) over the last cycle of the window less that over the first, measured by a copy of each steady deck that adds these two means to its script.
 
-| Figure | Commit ab872d3 | Commit 4d1b572 | Difference |
-|---|---|---|---|
-| vin_pk | 2.99978 V | 2.99978 V | 0.000 % |
-| vin_err_pct | 0.00723 % | 0.00739 % | +0.0002 points |
-| vrec | 2.66594 V | 2.66585 V | -0.003 % |
-| vcr | 0.888711 | 0.888684 | -0.003 % |
-| pce_pct | 85.2494 % | 85.2511 % | +0.002 % |
-| qrev_pct | 1.42587 % | 1.41625 % | -0.67 % |
-| ibias_ua | 32.849 uA | 32.8544 uA | +0.016 % |
-| ripple_mv | 51.300 mV | 51.166 mV | -0.26 % |
-| drive_v | 0.705555 V | 0.705461 V | -0.013 % |
-| turn_ons | 1 | 1 | equal |
-| ton_lag_ns | 1.72705 ns | 1.72089 ns | -0.36 % |
-| drift across the window | -0.10 mV | +0.07 mV | smaller |
-| vrec_active | 2.66594 V | 2.66497 V | -0.036 % |
-| t_end_us | 2.21254 us | 2.21268 us | +0.006 % |
-| t90_us | 1.04683 us | 1.04705 us | +0.021 % |
+Two extractions of the same layout do not give the same netlist. Magic names the nodes of the wiring differently from one extraction to the next, and the figures of one deck move with it. Two such netlists are used here, A and B, and each deck ran on both. Netlist A is the one that signoff extracted in the first whole run of commit d7345cb. Netlist B is the one extracted in the checkout of the single runs, on which the steady deck of commit d7345cb gave the figures of its second whole run.
 
-`vin_err_pct` is compared in points, as before, since both decks hold it far inside the 1 % of the `drive` row. At five more points the steady deck ran eight runs at a time beside the committed deck. These points do not decide, and they show how the change moves the figures elsewhere.
+| Figure | Commit ab872d3 | Commit ec96100 | Committed decks | Against commit ec96100 | Against commit ab872d3 |
+|---|---|---|---|---|---|
+| vin_pk | 2.99978 V | 2.99978 V | 2.99971 V | -0.002 % | -0.002 % |
+| vin_err_pct | 0.00723333 % | 0.00738889 % | 0.00954444 % | +0.0022 points | +0.0023 points |
+| vrec | 2.66594 V | 2.66585 V | 2.66564 V | -0.008 % | -0.011 % |
+| vcr | 0.888711 | 0.888684 | 0.888631 | -0.006 % | -0.009 % |
+| pce_pct | 85.2494 % | 85.2511 % | 85.2529 % | +0.002 % | +0.004 % |
+| qrev_pct | 1.42589 % | 1.41625 % | 1.42231 % | +0.428 % | -0.251 % |
+| ibias_ua | 32.849 uA | 32.8544 uA | 32.8175 uA | -0.112 % | -0.096 % |
+| ripple_mv | 51.3 mV | 51.166 mV | 51.068 mV | -0.192 % | -0.452 % |
+| drive_v | 0.705555 V | 0.705461 V | 0.705461 V | +0.000 % | -0.013 % |
+| turn_ons | 1 | 1 | 1 | equal | equal |
+| ton_lag_ns | 1.72705 ns | 1.72089 ns | 1.72258 ns | +0.098 % | -0.259 % |
+| drift across the window | -0.098 mV | +0.067 mV | -0.027 mV | smaller | smaller |
+| vrec_active | 2.66594 V | 2.66497 V | 2.66497 V | +0.000 % | -0.036 % |
+| startup drive_v | 0.705555 V | 0.705461 V | 0.705461 V | +0.000 % | -0.013 % |
+| t_end_us | 2.21254 us | 2.21268 us | 2.21268 us | +0.000 % | +0.006 % |
+| t90_us | 1.04683 us | 1.04705 us | 1.04705 us | +0.000 % | +0.021 % |
 
-| Point | qrev_pct | Largest other difference | Drift, ab872d3 | Drift, 4d1b572 |
-|---|---|---|---|---|
-| slow_85, 2.5 V | -1.9 % | ripple -3.3 % | -1.39 mV | -0.14 mV |
-| slow_0, 3.3 V | -2.1 % | ripple -3.3 % | -1.88 mV | -0.01 mV |
-| fast_85, 3.3 V | -0.2 % | ripple -0.8 % | +0.57 mV | -0.05 mV |
-| fast_0, 2.5 V | -0.4 % | ton_lag_ns -1.1 % | +1.30 mV | +0.75 mV |
-| typ_0, 3.3 V | -0.3 % | ton_lag_ns -0.3 % | -0.30 mV | +0.33 mV |
+On netlist B the committed steady deck lies within 0.43 % of commit ab872d3 in every figure but `vin_err_pct`, with the ripple 0.427 % lower, the reverse charge 0.107 % higher and the `vcmp` current 0.146 % lower, and within 0.34 % of commit ec96100. Its drift is -0.022 mV against -0.091 mV for commit ab872d3 and +0.070 mV for commit ec96100. The same committed deck gives a reverse charge of 1.4223 % on netlist A and 1.4259 % on netlist B, and a `vcmp` current of 32.818 and 32.802 uA, so a comparison is only made between decks run on one netlist.
 
-The ripple is the maximum less the minimum of VREC over the window, so it carries VREC's drift, which at the slow corners is larger in the committed deck's ten-cycle window. At slow_85 and 1.8 V, where the block does not repeat from cycle to cycle (reverse charge about 30 %), VREC drifted by -28.2 mV across the committed deck's window and by -8.5 mV across the new one, and PCE rose from 56.5 % to 59.8 %, still below the 60 % of the stretch row. The single probe leaves the input peak there 1.5 % off its target, against 0.4 % with two; the `drive` row is not judged at 1.8 V.
+The steady step of 0.3 ns of commit d7345cb met every comparison on netlist B. On netlist A its drift was -0.100 mV against -0.098 mV for commit ab872d3, 2 uV larger, so it stayed out, and the committed deck takes 0.29 ns. Between 0.27 and 0.3 ns the drift does not follow the step. On netlist A it was +0.037, -0.034, -0.027 and -0.100 mV at 0.27, 0.28, 0.29 and 0.3 ns, and on netlist B +0.012, -0.022, -0.022 and -0.082 mV. `vin_err_pct` is compared in points, as before, since every deck holds it far inside the 1 % of the `drive` row.
 
-Between the second pair of whole runs above, the largest difference of each row is 0.02 % for PCE, 0.03 % for VCR, 0.25 % for the `vcmp` current, 1.9 % for the reverse charge, 3.3 % for the ripple and 3.4 % for t90. Every row is met or missed as before. The t90 difference lies at fast_85 and 3.0 V, 0.9392 us against 0.9716 us. In the run at 0.5 ns VREC dips below the 90 % level for about 2 ns at 0.970 us, after its first crossing at 0.939 us, and the last upward crossing moves by half a cycle. At 0.25 ns the dip stays above the level. The first crossing is 0.939 us in both.
+At five more points the steady decks ran on netlist A, two at a time beside other runs. These points do not decide, and they show how the changes move the figures elsewhere.
+
+| Point | qrev_pct against commit ec96100 | Largest other difference | qrev_pct against commit ab872d3 | Largest other difference | Drift, ab872d3 | Drift, ec96100 | Drift, committed |
+|---|---|---|---|---|---|---|---|
+| slow_85, 2.5 V | +0.07 % | ton_lag_ns +0.25 % | -1.80 % | ripple -3.21 % | -1.388 mV | -0.145 mV | -0.216 mV |
+| slow_0, 3.3 V | -0.87 % | ton_lag_ns -1.04 % | -2.67 % | ripple -3.39 % | -1.873 mV | -0.002 mV | -0.070 mV |
+| fast_85, 3.3 V | +0.23 % | ton_lag_ns -0.39 % | +0.06 % | ripple -0.78 % | +0.567 mV | -0.049 mV | -0.132 mV |
+| fast_0, 2.5 V | +0.20 % | ibias_ua -0.60 % | +0.42 % | ripple -1.24 % | +1.297 mV | +0.754 mV | +0.559 mV |
+| typ_0, 3.3 V | -0.37 % | ibias_ua -0.41 % | -0.55 % | ton_lag_ns -1.07 % | -0.262 mV | +0.344 mV | +0.267 mV |
+
+Against commit ab872d3 the drift is smaller at every point. Against commit ec96100 the step of 0.29 ns moved the lag by 1.04 % at slow_0 and 3.3 V and the `vcmp` current by 0.60 % at fast_0 and 2.5 V, and the drift grew at three points. The ripple of commit ab872d3 carries its larger drift over its ten-cycle window, which is why it differs most from the newer decks at the slow corners.
+
+The startup deck takes the step of commit ec96100 and adds the `.save` lines and the end of an aborted cold start, neither of which moves a figure of a run that the solver does not abort.
 
 ### Changes that stayed out
 
@@ -118,29 +130,40 @@ Each was run at typ_85 and 3.0 V, and most at the five points above as well, aga
 | Change | What it saves | Comparison that failed |
 |---|---|---|
 | PMOS switch in 12 fingers of 10 um in place of 24 of 5 um, 177 extracted devices in place of 201, layout clean in DRC and LVS | 7 to 12 % of a steady run | at slow_0 and 3.3 V the block settled in its second state, with the `vcmp` current 13.6 % higher and the reverse charge 22 % lower; `ton_lag_ns` moved by 0.38 % at typ_85 and 3.0 V and by up to 0.9 % elsewhere |
+| PMOS switch in 16 fingers of 7.5 um | about as the 10 um fingers | the block settled in its second state at typ_85 and 3.0 V, with `ibias_ua` +15 %, and at slow_0 and 3.3 V and fast_0 and 2.5 V; drift -1.08 mV |
+| NMOS switch in 4 fingers of 10 um | | the layout generator refuses it, since a column of XMN1 carries 4.00 mA, over the metal's current limit |
+| the comparator load XMP2 in 10 instances of 2.1 um in place of 30 of 0.7 um, 161 extracted devices and 1,684 resistors | about 30 % of a steady run | `ibias_ua` +3.1 to +4.2 %, the reverse charge up to 6.4 times, `ton_lag_ns` +8 to +36 %, since the narrow devices differ from wide ones |
+| `reference_cap` in one finger | | a finger of 14 um lies outside the 10 um of the model's range |
+| measured steady run at 0.3 ns | about 2 % of a steady run against 0.29 ns | drift -0.100 mV against -0.098 mV on netlist A |
+| cold start and its probe at 0.75 ns or 0.6 ns | about 20 % of a startup run at 0.75 ns | t90 within 0.05 % of that at 0.5 ns at seven points on netlist A, but the solver stopped the cold start of the schematic with "timestep too small" at 3 of the 18 row points at 0.75 ns and at 5 at 0.6 ns (section Step study) |
 | measured steady run at 0.5 ns | about 30 % of a steady run | `ibias_ua` -0.93 %, `ripple_mv` +3.0 % |
+| `abstol=1e-10`, `vntol=1e-5`, a larger `chgtol` or `trtol=10` in the options line | no time | the larger `chgtol` moved the reverse charge by +3 % |
+| `reltol=2e-3` in the options line | about 12 % of a steady run | `ibias_ua` +0.81 %, `ton_lag_ns` +0.80 % |
 | two probes, 2 cycles at 1 ns and 4 at 0.5 ns, window cycles 3 to 8 | the whole run used 0.60 of the baseline's core-seconds | drift +0.41 mV against -0.10 mV |
 | one probe of 4 cycles, window cycles 3 to 8 | the whole run used 0.505 of the baseline's core-seconds | drift +0.13 mV against -0.10 mV |
-| one probe of 4 cycles, window cycles 3 to 7 | as the change that went in | drift +0.18 mV against -0.10 mV |
-| one probe of 4 cycles, window cycles 2 to 7 | as the change that went in | `ripple_mv` +0.66 % |
-| one probe of 3 cycles, window cycles 3 to 8 | about as the change that went in | `ripple_mv` +1.3 % |
-| CL held by the bench clamp through the first one or two cycles of the measured run | as the change that went in | `ripple_mv` +0.9 % and +2.0 %, and a larger drift |
+| one probe of 4 cycles, window cycles 3 to 7 | a steady cycle | drift +0.18 mV against -0.10 mV |
+| one probe of 4 cycles, window cycles 2 to 7 | a steady cycle | `ripple_mv` +0.66 % |
+| one probe of 3 cycles, window cycles 3 to 8 | a steady cycle | `ripple_mv` +1.3 % |
+| CL held by the bench clamp through the first one or two cycles of the measured run | none | `ripple_mv` +0.9 % and +2.0 %, and a larger drift |
 | probe of 3 cycles at 0.5 ns, or of 3 or 4 cycles at 0.75 ns or 1 ns, window cycles 4 to 7 | up to one probe cycle | drift +0.17 to +0.55 mV against -0.10 mV |
-| `reltol=2e-3` in the options line | about 12 % of a steady run | `ibias_ua` +0.81 %, `ton_lag_ns` +0.80 % |
-| cold start at 1 ns | a further 17 % of a startup run | t90 +3.6 % at fast_85 and 3.3 V and +2.7 % at slow_85 and 2.5 V |
+| cold start at 1 ns | a further 17 % of a startup run at 0.5 ns | t90 +3.6 % at fast_85 and 3.3 V and +2.7 % at slow_85 and 2.5 V |
+| cold start that ends at the first upward crossing of 90 % | most of the cold start | t90 2.5 to 3.5 % early at six of seven points, where the ripple peak first crosses the level about half a cycle before VREC has risen past it |
+| cold start that ends once VREC has stayed above 90 % for a whole cycle | about 45 % of a startup run | t90 within 0.008 %, but a block that overshoots and then sinks counts as started, which the cold-start rule is there to catch (Design review, section Cases of the second review, case 1); the passive stand-in of `tests/test_startup_bench.py` then meets the row |
+| cold start held within 3 % for three cycles, checked every cycle | about 30 % of a startup run | t90 unchanged, but the hold is shorter than the link's beat of about 1/kc, 6.7 cycles |
+| cold start held within 3 % for ten cycles, checked every cycle | a few percent of a startup run | the passive stand-in counts as settled on its overshoot, since its cycle means lie 2.40 to 2.92 % below its active level in cycles 13 to 22 and 3.43 % from cycle 23; the check every five cycles misses that run of ten only by where its checks fall |
 
-The comparator inner nodes start each run at their operating point and need about three cycles to reach their periodic state, during which the `vcmp` current lies up to about 0.7 % high and VREC dips by up to 0.8 mV at the points above. A window that opens before cycle 4 carries that dip as drift and ripple, and a probe shorter than four cycles measures the drop from the input peak to VREC before it has settled.
+The comparator inner nodes start each run at their operating point and need about three cycles to reach their periodic state, during which the `vcmp` current lies up to about 0.7 % high and VREC dips by up to 0.8 mV. A window that opens before cycle 4 carries that dip as drift and ripple, and a probe shorter than four cycles measures the drop from the input peak to VREC before it has settled. The extracted devices are the other lever. In ngspice's own timing of one steady run, about 60 % of the time goes to evaluating the PSP models of the 201 extracted MOS devices and about 30 % to factoring the matrix of 2,255 equations, and every finger count that was changed to cut the devices moved a figure. The comparator of Rectifier v2 sets the next device count.
 
 ### Blocks that do not rectify
 
-Both faulted copies of the sizes file ran both benches at every row point, 18 points and the six stretch points at 1.8 V, with `signoff sim signoff/rectifier.toml steady startup --samples 0 -j 4` in copies of commit 4d1b572 with each patch applied, on their own RC-extracted netlists. The run log of every run holds every figure of its bench, read by a script that looks for each name.
+Both faulted copies of the sizes file ran both benches at every row point, 18 points and the six stretch points at 1.8 V, with `signoff sim signoff/rectifier.toml steady startup --samples 0 -j 4` in worktrees of commit c263dae with each patch applied, on their own RC-extracted netlists. A script read the run log of every run for each figure name of its bench.
 
-| Copy | Steady runs that printed every figure | Startup runs that printed every figure | Worst figures |
+| Copy | Steady runs that printed every figure | Startup runs that printed every figure | Worst figures at the row points |
 |---|---|---|---|
-| comparator tail at one tenth | 24 of 24 | 18 of 18 | reverse charge 61 to 80 %, PCE 10.4 to 22.9 %, input peak 3.2 to 24.6 % off target; no cold start settles, t90 printed as 1000 us |
-| NMOS switch W quartered | 24 of 24 | 18 of 18 | PCE 71.6 % and VCR 0.754 at slow_85 and 2.5 V; the cold start at slow_85 and 2.5 V does not settle and prints 1000 us |
+| comparator tail at one tenth | 24 of 24 | 18 of 18 | reverse charge 61.3 to 79.8 %, PCE 10.4 to 22.9 %, VCR 0.610 to 0.694, input peak 3.2 to 24.6 % off target, two turn-ons in a cycle at 4 points; no cold start settles, and t90 is printed as 1000 us |
+| NMOS switch W quartered | 24 of 24 | 18 of 18 | PCE 71.6 % and VCR 0.755 at slow_85 and 2.5 V, reverse charge up to 21.5 % at slow_0 and 3.3 V; the cold start at slow_85 and 2.5 V does not settle and prints 1000 us |
 
-The tail copy's run at slow_0 and 3.0 V, which stopped with "timestep too small" in the faults check of commit ab872d3, now prints every figure. The probe of its startup run at slow_0 and 3.3 V measured a ratio of vrec-pin power to input power of -0.36, which the bound held at 0.2. In the faults checks of both whole runs of commit 1cb19f9 the tail entry is caught by the reverse-charge row at all 18 points. The startup runs of the tail copy run to the 20 us limit and took 152 to 192 s each.
+The tail copy's run at slow_0 and 3.0 V, which stopped with "timestep too small" in the faults check of commit ab872d3, prints every figure, and in the faults check of every whole run of commits d7345cb and c263dae above the tail entry is caught by the reverse-charge row at all 18 points. Its startup runs run to the 20 us limit and took 145 to 171 s each, four at a time beside the two-core run. The same copies at commit d7345cb, with its startup deck at 0.75 ns, also printed every figure of every run.
 
 ## Step study
 
@@ -154,7 +177,7 @@ The reverse charge is the figure most sensitive to the time step, because it int
 | 0.35 ns | 1.4158 | 32.648 | 51.705 | | |
 | 0.5 ns | 1.4128 | 32.545 | 52.860 | 2.2373 | 1.3732 |
 
-With Rectifier v1 the reverse charge at 0.5 ns lies 1.4 % below the finest, where the first block's lay 7.5 % below, so by the reverse charge alone the measured run could take 0.5 ns. It keeps 0.25 ns because the `vcmp` current and the ripple at 0.5 ns move by more than the bench issue allows against the committed deck (table of changes that stayed out). The probe sets only the drive and the start point and runs at 0.5 ns.
+With Rectifier v1 the reverse charge at 0.5 ns lies 1.4 % below the finest, where the first block's lay 7.5 % below, so by the reverse charge alone the measured run could take 0.5 ns. At 0.5 ns and at 0.35 ns the `vcmp` current and the ripple move by more than the bench issue allows, and the measured run takes 0.29 ns, for the reason given under the comparison with the decks of commit ab872d3. The probe sets only the drive and the start point and runs at 0.5 ns.
 
 The startup bench measures no reverse charge. Its committed deck ran at four points with the cold start at 0.25, 0.5 and 1 ns, twelve runs eight at a time.
 
@@ -165,7 +188,21 @@ The startup bench measures no reverse charge. Its committed deck ran at four poi
 | fast_85, 3.3 V | 0.9019 us | 0.9021 us | 0.9347 us |
 | slow_85, 2.5 V | 1.2705 us | 1.2708 us | 1.3048 us |
 
-At 0.5 ns t90 lies within 0.03 % of that at 0.25 ns at these four points, and the startup deck runs at 0.5 ns. At fast_85 and 3.0 V, a point outside this study, the whole run found the half-cycle move of the last crossing described above.
+At 0.5 ns t90 lies within 0.03 % of that at 0.25 ns at these four points. At fast_85 and 3.0 V, a point outside this study, the whole runs found the half-cycle move of the last crossing described above.
+
+The startup deck of commit d7345cb, with its probe and cold start at 0.75 ns, then ran beside the startup deck of commit ec96100 at seven points on netlist A, fourteen runs four at a time. Its t90 lay 0.026 to 0.049 % later.
+
+| Point | t90, commit ec96100, 0.5 ns | t90, 0.75 ns | Difference |
+|---|---|---|---|
+| typ_85, 3.0 V | 1.04705 us | 1.04744 us | +0.037 % |
+| slow_0, 2.5 V | 1.2314 us | 1.23198 us | +0.047 % |
+| fast_85, 3.3 V | 0.902051 us | 0.902289 us | +0.026 % |
+| slow_85, 2.5 V | 1.27077 us | 1.27114 us | +0.029 % |
+| fast_85, 3.0 V | 0.971551 us | 0.972026 us | +0.049 % |
+| typ_0, 3.3 V | 0.971703 us | 0.972136 us | +0.045 % |
+| fast_0, 3.0 V | 0.935237 us | 0.935532 us | +0.032 % |
+
+On the extracted netlist the longer step would do. On the schematic netlist it does not. Run at the 18 row points, with the cold start's end on an aborted run in place, the cold start of the schematic Rectifier v1 stopped with "timestep too small" at fast_0 and 3.0 V, fast_0 and 3.3 V and slow_85 and 2.5 V at 0.75 ns, at five points at 0.6 ns, and at none at 0.5 ns, 54 runs three at a time. Before that end was added, the three runs at 0.75 ns resumed their stopped run forever and were killed after 14 minutes. The startup deck therefore stays at 0.5 ns. At slow_0 and 3.0 V the schematic's cold start did not settle by 20 us at any of the three steps.
 
 The earlier study below, on the first block, chose gear integration and the 0.25 ns step.
 
@@ -214,6 +251,23 @@ A shunt of 10 Gohm, `rshunt=1e10`, was tried first and ran the whole sign-off of
 At slow_0 and 3.0 V and 3.3 V, the copy with both options gives a reverse charge of 1.76 % and 2.06 %, against 1.46 % and 1.48 % with the 10 Gohm shunt, while their PCE and VCR agree within 0.2 % and their current within the 1.6 % that the 10 Gohm shunt adds. At these points a small change in the operating point moves the reverse pulse. Both figures lie far inside the 5 % of the row.
 
 ## Earlier runs
+
+### Decks of commit 4d1b572
+
+These runs were made on 2026-12-23 in the same way as the whole runs above, with the decks of commit 4d1b572, whose steady run took 0.25 ns and whose startup run had no `.save` lines. The four runs ran one after the other in the order of the columns, and each ended in `SIGNOFF OPEN` with exit status 0. Commit 1cb19f9 has the decks of commit 4d1b572 and differs from it only in `.ci/run`, which waits for the dpkg lock, and in documents. Four short simulations of that work, about 40 core-seconds, ran in the first minutes of the first baseline run.
+
+| Figure | ab872d3, first | 1cb19f9, first | ab872d3, second | 1cb19f9, second |
+|---|---|---|---|---|
+| steady runs of the spec check, 104, core-seconds | 3,419 | 1,777 | 3,380 | 1,871 |
+| startup runs of the spec check, 18, core-seconds | 1,193 | 646 | 1,183 | 673 |
+| steady runs of the faults check, 54, core-seconds | 1,598 | 906 | 1,634 | 821 |
+| whole `signoff run`, core-seconds, user and system | 6,238 | 3,364 | 6,229 | 3,399 |
+| ratio of the whole `signoff run` to the baseline before it | | 0.539 | | 0.546 |
+| median steady run | 32.4 s | 16.8 s | 31.9 s | 17.2 s |
+| median startup run | 66.1 s | 34.7 s | 65.7 s | 38.4 s |
+| whole `.ci/run` | 1,062 s | 605 s | 1,060 s | 596 s |
+
+Held to two cores with `taskset`, side by side with other work on cores 4 to 7, commit ab872d3 took 3,571 s for the whole `.ci/run` and commit 4d1b572 1,824 s. The plan's full count with these decks came to 4,373 core-seconds, 73 minutes on 2 cores at twice the core-seconds.
 
 ### KLU and the start point, single runs
 
@@ -296,7 +350,7 @@ The first change is the KLU solver, which cannot run a deck with `.ic`. The `.ic
 | t_end_us | 1.84379 us | 1.84379 us | 0.000 % |
 | t90_us | 1.01205 us | 1.01205 us | 0.000 % |
 
-The second change starts each run from the steady state of the link equations, sets the start point and the drive by two probes, and moves the window from cycles 28 to 38 to cycles 4 to 14 (`doc/benches.md`).
+The second change starts each run from the steady state of the link equations, sets the start point and the drive by two probes, and moves the window from cycles 28 to 38 to cycles 4 to 14 (Benches, section Start point).
 
 | Figure | Commit 9304e62 | Commit 2e5a925 | Difference |
 |---|---|---|---|
