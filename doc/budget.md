@@ -135,7 +135,7 @@ Each was run at typ_85 and 3.0 V, and most at the five points above as well, aga
 | the comparator load XMP2 in 10 instances of 2.1 um in place of 30 of 0.7 um, 161 extracted devices and 1,684 resistors | about 30 % of a steady run | `ibias_ua` +3.1 to +4.2 %, the reverse charge up to 6.4 times, `ton_lag_ns` +8 to +36 %, since the narrow devices differ from wide ones |
 | `reference_cap` in one finger | | a finger of 14 um lies outside the 10 um of the model's range |
 | measured steady run at 0.3 ns | about 2 % of a steady run against 0.29 ns | drift -0.100 mV against -0.098 mV on netlist A |
-| cold start and its probe at 0.75 ns or 0.6 ns | about 20 % of a startup run at 0.75 ns | t90 within 0.05 % of that at 0.5 ns at seven points on netlist A, but the solver stopped the cold start of the schematic with "timestep too small" at 3 of the 18 row points at 0.75 ns and at 5 at 0.6 ns (section Step study) |
+| cold start and its probe at 0.75 ns or 0.6 ns | about 20 % of a startup run at 0.75 ns | t90 within 0.05 % of that at 0.5 ns at seven points on netlist A, but the solver stopped the cold start of the schematic with "timestep too small" at 3 of the 18 row points at 0.75 ns and at 5 at 0.6 ns (section Step study), and with `itl4=40` in the options line at the same 3 points at 0.75 ns |
 | measured steady run at 0.5 ns | about 30 % of a steady run | `ibias_ua` -0.93 %, `ripple_mv` +3.0 % |
 | `abstol=1e-10`, `vntol=1e-5`, a larger `chgtol` or `trtol=10` in the options line | no time | the larger `chgtol` moved the reverse charge by +3 % |
 | `reltol=2e-3` in the options line | about 12 % of a steady run | `ibias_ua` +0.81 %, `ton_lag_ns` +0.80 % |
@@ -202,7 +202,7 @@ The startup deck of commit d7345cb, with its probe and cold start at 0.75 ns, th
 | typ_0, 3.3 V | 0.971703 us | 0.972136 us | +0.045 % |
 | fast_0, 3.0 V | 0.935237 us | 0.935532 us | +0.032 % |
 
-On the extracted netlist the longer step would do. On the schematic netlist it does not. Run at the 18 row points, with the cold start's end on an aborted run in place, the cold start of the schematic Rectifier v1 stopped with "timestep too small" at fast_0 and 3.0 V, fast_0 and 3.3 V and slow_85 and 2.5 V at 0.75 ns, at five points at 0.6 ns, and at none at 0.5 ns, 54 runs three at a time. Before that end was added, the three runs at 0.75 ns resumed their stopped run forever and were killed after 14 minutes. The startup deck therefore stays at 0.5 ns. At slow_0 and 3.0 V the schematic's cold start did not settle by 20 us at any of the three steps.
+On the extracted netlist the longer step would do. On the schematic netlist it does not. Run at the 18 row points, with the cold start's end on an aborted run in place, the cold start of the schematic Rectifier v1 stopped with "timestep too small" at fast_0 and 3.0 V, fast_0 and 3.3 V and slow_85 and 2.5 V at 0.75 ns, at five points at 0.6 ns, and at none at 0.5 ns, 54 runs three at a time. Before that end was added, the three runs at 0.75 ns resumed their stopped run forever and were killed after 14 minutes. With the transient iteration limit `itl4` raised from 10 to 40, the same three runs at 0.75 ns stopped in the same way, 18 runs eight at a time. The startup deck therefore stays at 0.5 ns. At slow_0 and 3.0 V the schematic's cold start did not settle by 20 us at any of the three steps.
 
 The earlier study below, on the first block, chose gear integration and the 0.25 ns step.
 
