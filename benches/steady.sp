@@ -67,11 +67,12 @@ vprobe probe 0 {tprobe}
 .save i(vm1) i(vm2) i(vmrec) i(vmcmp) i(vmout)
 
 * Gear integration, because trapezoidal ringing in the meter currents adds to the reverse charge.
-* The step study of the Run-time budget chose it with the 0.29 ns step for the measured run. The probe
-* sets only the drive and the start point, and runs at 0.5 ns. KLU halves the run time with the
-* same figures, but cannot run a deck with .ic. The operating point of the extracted Rectifier v1
-* failed in some runs with the nodes of its bias resistor segments running away. A gmin of 1 nS
-* alone did not hold them, and a shunt of 1 Tohm from every node to ground with it did.
+* The step study of the Run-time budget chose it. The measured run takes 0.29 ns, the longest step
+* whose figures stayed within the bench comparisons there. The probe sets only the drive and the
+* start point, and runs at 0.5 ns. KLU halves the run time with the same figures, but cannot run a
+* deck with .ic. The operating point of the extracted Rectifier v1 failed in some runs with the
+* nodes of its bias resistor segments running away. A gmin of 1 nS alone did not hold them, and a
+* shunt of 1 Tohm from every node to ground with it did.
 .options method=gear klu gmin=1e-9 rshunt=1e12
 
 .control
