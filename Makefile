@@ -3,7 +3,7 @@ SIZES ?= design/rectifier.sizes.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views schematic layout test signoff study hand pending clean
+.PHONY: all setup views schematic layout test acceptance signoff study hand pending clean
 
 all: signoff
 
@@ -20,6 +20,14 @@ schematic:
 
 layout:
 	$(PYTHON) -m ottsize.layout $(SIZES) build/layout
+
+# Both benches on the schematic at the 18 row points, held by the margin reader to the rows that the
+# plan names for it. signoff sim exits 1 when a row misses, which the reader judges against the
+# pending list, so only a higher status stops here.
+acceptance: schematic
+	status=0; signoff sim signoff/rectifier.toml steady startup --schematic --samples 0 --at vdd=2.5,3.0,3.3 --out build/signoff/schematic || status=$$?; \
+	if [ $$status -gt 1 ]; then echo "signoff sim stopped with status $$status"; exit 1; fi
+	$(PYTHON) -m ottsize.margins schematic build/signoff/schematic/spec/values.csv
 
 signoff: setup views
 	signoff run signoff/rectifier.toml

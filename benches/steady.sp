@@ -185,7 +185,7 @@ meas tran power_load avg pload from=$&start to=$&finish
 meas tran power_input avg pinput from=$&start to=$&finish
 meas tran current_cmp avg i(vmcmp) from=$&start to=$&finish
 
-* switch turn-ons and turn-on lag
+* switch turn-ons, turn-on lag and current at opening
 * Each gate rise through half of vcmp is paired with the first falling zero crossing of its terminal
 * after the terminal last rose through half of vcmp, so a terminal that dips through zero again in
 * the same half cycle keeps its first crossing, and a rise before that crossing is a lead. Events
@@ -201,6 +201,8 @@ let most = 0
 let fewest = 10
 let latest = -never
 let strays = 0
+let largest_share = 0
+let unopened = 0
 foreach side 1 2
   let gate = v(xdut.gn$side) - v(pincmp)/2
   let arm = v(pin$side) - v(pincmp)/2
@@ -247,12 +249,47 @@ foreach side 1 2
   let strays = strays + nint(samples*mean(inside and (pair ge never))) + (vecmax(inside) eq 0)
   let side_lag = vecmax(inside*(rise_time - pair) - (1 - inside)*never)
   let latest = latest + (side_lag - latest)*(side_lag gt latest)
+
+  * A fall of the gate through 90 % of vcmp, as it leaves its on level, is an opening, since by half
+  * of vcmp the switch has already partly turned off. The share of an opening is the forward current
+  * out of the terminal at the opening over the largest forward current between the terminal's rises
+  * through half of vcmp around it, and a current that has already reversed counts as none.
+  let held = v(xdut.gn$side) - 0.9*v(pincmp)
+  let held_before = held[0,$&last]
+  let held_after = held[1,$&last+1]
+  let flow = -i(vm$side)
+  let flow_before = flow[0,$&last]
+  let flow_after = flow[1,$&last+1]
+  let opening = (held_before gt 0) and (held_after le 0)
+  let part = held_before/(opening*(held_before - held_after) + 1 - opening)
+  let open_time = opening*(time_before + part*interval) + (1 - opening)*never
+  let open_flow = opening*(flow_before + part*(flow_after - flow_before))
+  let open_flow = open_flow*(open_flow gt 0)
+
+  * share of the half-cycle peak
+  let share = 0*time_before
+  let arm_at = 0
+  while arm_at < finish
+    let arm_next = vecmin(arm_time + never*(arm_time le arm_at))
+    let peak = vecmax(((time ge arm_at) and (time lt arm_next))*flow)
+    let share = share + ((open_time ge arm_at) and (open_time lt arm_next))*open_flow/(peak + (peak le 0))
+    let arm_at = arm_next
+  end
+
+  * largest share in the window
+  let opened = (open_time ge start) and (open_time lt finish)
+  let unopened = unopened + (vecmax(opened) eq 0)
+  let side_share = vecmax(opened*share)
+  let largest_share = largest_share + (side_share - largest_share)*(side_share gt largest_share)
 end
 
 * A gate without a rise in some cycle makes turn_ons 0. A gate without a rise in the window, or a
-* rise without a paired crossing, prints a lag of 1000 ns, past any lag that a cycle can hold.
+* rise without a paired crossing, prints a lag of 1000 ns, past any lag that a cycle can hold. A
+* gate that does not open in the window, or never reaches 90 % of vcmp, prints a share of 1000 %,
+* past any that an opening can have.
 let turn_ons = most*(fewest gt 0)
 let ton_lag_ns = 1e9*latest*(strays eq 0) + 1000*(strays gt 0)
+let off_current_pct = 100*largest_share*(unopened eq 0) + 1000*(unopened gt 0)
 
 let vin_pk = peaks/cycles
 let vcr = vrec_mean/vin_pk
@@ -273,5 +310,6 @@ echo "ripple_mv = $&ripple_mv"
 echo "drive_v = $&drive_v"
 echo "turn_ons = $&turn_ons"
 echo "ton_lag_ns = $&ton_lag_ns"
+echo "off_current_pct = $&off_current_pct"
 .endc
 .end

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/rectifier.limits.toml"
 CELLS = ROOT / "tests/cases/rectifier.reference.spice"
 FIRST_BLOCK = ROOT / "tests/cases/first_block.spice"
+RECTIFIER_V1 = ROOT / "tests/cases/rectifier_v1.spice"
 STEADY = ROOT / "benches/steady.sp"
 PERIOD = 1 / 13.56e6
 FIRST = 4
@@ -22,6 +23,11 @@ CYCLES = 3
 WINDOW = (FIRST * PERIOD, (FIRST + CYCLES) * PERIOD)
 RL = 5000
 NO_LAG_NS = 1000
+NO_OPENING_PCT = 1000
+
+# An opening is the gate falling through 90 % of vcmp, as it leaves its on level. By half of vcmp
+# the switch has already partly turned off.
+ON_LEVEL = 0.9
 
 # The figures that the decks print, against the same run's waveforms at typ_85 and 3.0 V on the
 # schematic. A factor of 2, a swapped meter or a window in the wrong place shows as a miss.
@@ -31,7 +37,8 @@ WAVES = {
 }
 
 # The first block at fast_85 and 3.3 V is where the design review found two rises of each gate in
-# every cycle, and the held-off block never closes its switches. The first block at typ_85 and
+# every cycle, and Rectifier v1 at fast_0 and 3.0 V is where a switch opened early and closed again
+# in the same half cycle. The held-off block never closes its switches. The first block at typ_85 and
 # 3.0 V repeats from cycle to cycle, so it carries the comparisons that Rectifier v1 misses there.
 # The tail-current copy is the sizes file with its planted fault, at the point where its extracted
 # run stopped in the faults check of commit ab872d3, and the draining block passes no charge at all.
@@ -41,12 +48,13 @@ RUNS = {
     "startup": ("startup", CELLS, "typ_85", 3.0),
     "first_block_steady": ("steady", FIRST_BLOCK, "typ_85", 3.0),
     "first_block": (None, FIRST_BLOCK, "fast_85", 3.3),
+    "rectifier_v1_fast": ("steady", RECTIFIER_V1, "fast_0", 3.0),
     "held_off": (None, ROOT / "tests/cases/held_off_rectifier.spice", "typ_85", 3.0),
     "tail_current": (None, TAIL_CURRENT, "slow_0", 3.0),
     "draining": (None, ROOT / "tests/cases/draining_rectifier.spice", "typ_85", 3.0),
 }
 PRINTED = ["vin_pk", "vin_err_pct", "vrec", "vcr", "pce_pct", "qrev_pct", "ibias_ua", "ripple_mv", "drive_v",
-           "turn_ons", "ton_lag_ns"]
+           "turn_ons", "ton_lag_ns", "off_current_pct"]
 
 # At typ_85 and 3.0 V the schematic Rectifier v1 alternates between a long and a short conduction
 # from one cycle to the next (Benches, section Hand comparison), so these three comparisons are
@@ -116,6 +124,48 @@ def ton_lag_ns(rises, arms, crossings, start, stop):
     return latest
 
 
+# Forward current out of a terminal at each fall of its gate through zero, as a share of the largest
+# forward current between the terminal's arms around that fall. The stretch before the first arm
+# counts as one.
+def opening_shares(time, gate, arm, forward):
+    index = np.flatnonzero((gate[:-1] > 0) & (gate[1:] <= 0))
+    part = gate[index] / (gate[index] - gate[index + 1])
+    opens = time[index] + part * (time[index + 1] - time[index])
+    currents = forward[index] + part * (forward[index + 1] - forward[index])
+    bounds = np.concatenate(([time[0]], upward(time, arm), [math.inf]))
+    shares = []
+    for at, current in zip(opens, currents):
+        k = np.searchsorted(bounds, at, side="right") - 1
+        peak = forward[(time >= bounds[k]) & (time < bounds[k + 1])].max(initial=0)
+        shares.append(max(current, 0) / peak if peak > 0 else 0)
+    return opens, np.array(shares)
+
+
+def off_current_pct(time, gates, arms, forwards, start, stop):
+    largest = 0
+    for gate, arm, forward in zip(gates, arms, forwards):
+        opens, shares = opening_shares(time, gate, arm, forward)
+        inside = (opens >= start) & (opens < stop)
+        if not inside.any():
+            return NO_OPENING_PCT
+        largest = max(largest, shares[inside].max())
+    return 100 * largest
+
+
+# gates less their on level, arms less half of vcmp, and the forward current out of each terminal
+def opening_signals(wave):
+    vcmp = wave["v(pincmp)"]
+    gates = [wave[f"v(xdut.gn{side})"] - ON_LEVEL * vcmp for side in (1, 2)]
+    arms = [wave[f"v(pin{side})"] - vcmp / 2 for side in (1, 2)]
+    forwards = [-wave[f"i(vm{side})"] for side in (1, 2)]
+    return gates, arms, forwards
+
+
+def waves_off_current_pct(path, start, stop):
+    time, wave = steady_waves(path)
+    return off_current_pct(time, *opening_signals(wave), start, stop)
+
+
 def faulted_netlist(patch, folder):
     """The schematic netlist of the sizes file with a planted fault of tests/faults applied."""
     (folder / "design").mkdir(parents=True)
@@ -159,7 +209,7 @@ def test_vrec_against_load_current(runs, name):
 
 # The steady deck of commit 9304e62, which trimmed the drive at cycle 20 and measured cycles 28 to
 # 38, let VREC drift by 4.4 mV across its window at this point. The start point from the link
-# phasors and two probes must keep the drift at less than half of that.
+# phasors and one probe must keep the drift at less than half of that.
 @pytest.mark.parametrize("name", STEADY_RUNS)
 def test_vrec_drift_across_the_window(runs, name):
     _figures, path = runs[name]
@@ -236,6 +286,38 @@ def test_turn_ons_and_lag_against_the_gates(runs):
         assert abs(value - figures["ton_lag_ns"]) > 1, name
 
 
+# A meter read in its own sense or the gate's rises in place of its falls lies more than 1 % of the
+# peak away from the printed share at this point, so either mistake in the deck would show.
+def test_off_current_against_the_waves(runs):
+    figures, path = runs["steady"]
+    time, wave = steady_waves(path)
+    gates, arms, forwards = opening_signals(wave)
+    share = waves_off_current_pct(path, *WINDOW)
+    wrong = {
+        "meter's own sense": off_current_pct(time, gates, arms, [-forward for forward in forwards], *WINDOW),
+        "gate's rises": off_current_pct(time, [-gate for gate in gates], arms, forwards, *WINDOW),
+    }
+    print(f"off_current_pct printed {figures['off_current_pct']:.4f}, from the waves {share:.4f}, "
+          + ", ".join(f"from the {name} {value:.4f}" for name, value in wrong.items()))
+    assert figures["off_current_pct"] == pytest.approx(share, abs=0.01)
+    for name, value in wrong.items():
+        assert abs(value - figures["off_current_pct"]) > 1, name
+
+
+# The band holds switch 1's 47.5 % in the opening run (Benches, section Hand comparison), not half or twice it.
+def test_rectifier_v1_opens_early_at_fast_0(runs):
+    figures, path = runs["rectifier_v1_fast"]
+    time, wave = steady_waves(path)
+    gates, arms, forwards = opening_signals(wave)
+    sides = [off_current_pct(time, [gate], [arm], [forward], *WINDOW)
+             for gate, arm, forward in zip(gates, arms, forwards)]
+    print(f"rectifier v1 at fast_0 and 3.0 V: " + ", ".join(f"{key} {figures[key]:.4g}" for key in PRINTED)
+          + f"; from the waves, switch 1 {sides[0]:.2f} %, switch 2 {sides[1]:.2f} %")
+    assert figures["turn_ons"] == 2
+    assert 35 <= sides[0] <= 65
+    assert figures["off_current_pct"] == pytest.approx(max(sides), abs=0.01)
+
+
 def test_first_block_turns_on_twice(runs):
     figures, _path = runs["first_block"]
     print(f"first block at fast_85 and 3.3 V: turn_ons {figures['turn_ons']:.0f}, "
@@ -247,6 +329,7 @@ def test_held_off_block_prints_no_turn_on(runs):
     figures, _path = runs["held_off"]
     assert figures["turn_ons"] == 0
     assert figures["ton_lag_ns"] == NO_LAG_NS
+    assert figures["off_current_pct"] == NO_OPENING_PCT
 
 
 # A block that does not rectify must still run to the deck's last line, so that its rows fail
@@ -272,6 +355,13 @@ TERMINAL_1 = [(0, 2), (30, 2), (33, -1), (50, -1), (53, 2)]
 TERMINAL_2 = [(0, 2), (10, 2), (13, -1), (25, -1), (28, 2)]
 DIPPING = [(0, 2), (30, 2), (33, -1), (35, -1), (37, 0.5), (38, 0.5), (39.5, -1), (50, -1), (53, 2)]
 
+# Forward currents out of the terminals as (ns, mA) corners. The current of terminal 1 peaks at
+# 8 mA at 36 ns, ends at 44 ns and reverses to 1 mA at 45 ns, and that of terminal 2 is the same
+# 20 ns earlier. The lower copy of terminal 1 holds 4 mA from 34 to 38 ns and ends at 42 ns.
+CURRENT_1 = [(0, 0), (32, 0), (36, 8), (44, 0), (45, -1), (46, 0)]
+CURRENT_2 = [(0, 0), (12, 0), (16, 8), (24, 0), (25, -1), (26, 0)]
+LOWER = [(0, 0), (32, 0), (34, 4), (38, 4), (42, 0), (43, -1), (44, 0)]
+
 
 # a gate pulse through 1 V at the given time when its top is 2 V
 def pulse(at, top=2.0):
@@ -289,19 +379,33 @@ def repeat(shape):
     return [shape] * 14
 
 
-# name: gate 1, gate 2, terminal 1, turn_ons, ton_lag_ns
+STEADY_CURRENT = repeat(CURRENT_1)
+
+# Each gate pulse rises through 1 V at its time and falls through 1.8 V, 90 % of vcmp, 3.1 ns later,
+# so gate 1 at 35.5 ns opens with 5.4 mA of 8 mA, 67.5 %, and gate 2 at 15 ns with 5.9 mA, 73.75 %.
+# name: gate 1, gate 2, terminal 1, current 1, turn_ons, ton_lag_ns, off_current_pct
 MADE_UP = {
-    "single": (pulses([35.5]), pulses([15]), TERMINAL_1, 1, 3.5),
-    "doubled_gate_1": (pulses([35.5], {6: [47.5]}), pulses([15]), TERMINAL_1, 2, 15.5),
-    "doubled_gate_2": (pulses([35.5]), pulses([15], {6: [21]}), TERMINAL_1, 2, 9.0),
-    "doubled_before_window": (pulses([35.5], {2: [47.5]}), pulses([15]), TERMINAL_1, 1, 3.5),
-    "missing_cycle": (pulses([35.5]), pulses([15], skip={6}), TERMINAL_1, 0, 3.5),
-    "never": (pulses([35.5]), pulses([]), TERMINAL_1, 0, NO_LAG_NS),
-    "below_half": (pulses([35.5]), pulses([15], top=0.99), TERMINAL_1, 0, NO_LAG_NS),
-    "above_half": (pulses([35.5]), pulses([15], top=1.01), TERMINAL_1, 1, 3.5),
-    "dipping_terminal": (pulses([40.5]), pulses([15]), DIPPING, 1, 8.5),
-    "lead": (pulses([31.5]), pulses([11]), TERMINAL_1, 1, -0.5),
-    "after_rising_crossing": (pulses([51.5]), pulses([15]), TERMINAL_1, 1, 19.5),
+    "single": (pulses([35.5]), pulses([15]), TERMINAL_1, STEADY_CURRENT, 1, 3.5, 73.75),
+    "doubled_gate_1": (pulses([35.5], {6: [47.5]}), pulses([15]), TERMINAL_1, STEADY_CURRENT, 2, 15.5, 73.75),
+    "doubled_gate_2": (pulses([35.5]), pulses([15], {6: [21]}), TERMINAL_1, STEADY_CURRENT, 2, 9.0, 73.75),
+    "doubled_before_window": (pulses([35.5], {2: [47.5]}), pulses([15]), TERMINAL_1, STEADY_CURRENT, 1, 3.5, 73.75),
+    "missing_cycle": (pulses([35.5]), pulses([15], skip={6}), TERMINAL_1, STEADY_CURRENT, 0, 3.5, 73.75),
+    "never": (pulses([35.5]), pulses([]), TERMINAL_1, STEADY_CURRENT, 0, NO_LAG_NS, NO_OPENING_PCT),
+    "below_half": (pulses([35.5]), pulses([15], top=0.99), TERMINAL_1, STEADY_CURRENT, 0, NO_LAG_NS, NO_OPENING_PCT),
+    "above_half": (pulses([35.5]), pulses([15], top=1.01), TERMINAL_1, STEADY_CURRENT, 1, 3.5, NO_OPENING_PCT),
+    "below_on_level": (pulses([35.5]), pulses([15], top=1.79), TERMINAL_1, STEADY_CURRENT, 1, 3.5, NO_OPENING_PCT),
+    "above_on_level": (pulses([35.5]), pulses([15], top=1.81), TERMINAL_1, STEADY_CURRENT, 1, 3.5, 100 * (6 - 1 / 181) / 8),
+    "dipping_terminal": (pulses([40.5]), pulses([15]), DIPPING, STEADY_CURRENT, 1, 8.5, 73.75),
+    "lead": (pulses([31.5]), pulses([11]), TERMINAL_1, STEADY_CURRENT, 1, -0.5, 65),
+    "after_rising_crossing": (pulses([51.5]), pulses([15]), TERMINAL_1, STEADY_CURRENT, 1, 19.5, 73.75),
+    "opening_at_peak": (pulses([32.9]), pulses([15]), TERMINAL_1, STEADY_CURRENT, 1, 3.0, 100),
+    "opening_before_the_end": (pulses([40]), pulses([21.5]), TERMINAL_1, STEADY_CURRENT, 1, 9.5, 11.25),
+    "opening_after_reversal": (pulses([41.5]), pulses([21.5]), TERMINAL_1, STEADY_CURRENT, 1, 9.5, 0),
+    "second_conduction": (pulses([30.5, 40.5]), pulses([21.5]), TERMINAL_1, STEADY_CURRENT, 2, 9.5, 40),
+    "larger_share_at_gate_1": (pulses([33.5]), pulses([15]), TERMINAL_1, STEADY_CURRENT, 1, 3.0, 92.5),
+    "larger_share_at_gate_2": (pulses([35.5]), pulses([13.5]), TERMINAL_1, STEADY_CURRENT, 1, 3.5, 92.5),
+    "lower_peak_in_one_cycle": (pulses([35.5]), pulses([15]), TERMINAL_1, STEADY_CURRENT[:5] + [LOWER] + STEADY_CURRENT[6:],
+                                1, 3.5, 85),
 }
 
 
@@ -312,20 +416,23 @@ def corners(cycles, rest=None):
 
 
 def made_up_waves(name):
-    gate1, gate2, terminal1, _count, _lag = MADE_UP[name]
+    gate1, gate2, terminal1, current1, *_figures = MADE_UP[name]
     gates = [corners(gate1, 0.0), corners(gate2, 0.0)]
-    return gates, [corners(repeat(terminal1)), corners(repeat(TERMINAL_2))]
+    currents = [[(at, 1e-3 * milliamperes) for at, milliamperes in corners(shape)]
+                for shape in (current1, repeat(CURRENT_2))]
+    return gates, [corners(repeat(terminal1)), corners(repeat(TERMINAL_2))], currents
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{at!r} {volts!r}" for at, volts in points) + ")"
 
 
-# The deck's own figure block, run on the made-up waves with vcmp at 2 V.
+# The deck's own figure block, run on the made-up waves with vcmp at 2 V. Each current source draws
+# the forward current out of its coil node through the meter.
 def made_up_deck(folder, name):
-    (gate1, gate2), (terminal1, terminal2) = made_up_waves(name)
+    (gate1, gate2), (terminal1, terminal2), (current1, current2) = made_up_waves(name)
     text = STEADY.read_text()
-    block = text[text.index("* switch turn-ons and turn-on lag"):text.index("\nlet vin_pk")]
+    block = text[text.index("* switch turn-ons, turn-on lag and current at opening"):text.index("\nlet vin_pk")]
     cells = folder / f"{name}.spice"
     cells.write_text("\n".join([
         ".subckt rectifier ac1 ac2 vrec vcmp vss",
@@ -336,9 +443,13 @@ def made_up_deck(folder, name):
     ]))
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([
-        "* turn-on figures on made-up waves",
+        "* turn-on and opening figures on made-up waves",
         f"vterminal1 pin1 0 {pwl(terminal1)}",
         f"vterminal2 pin2 0 {pwl(terminal2)}",
+        "vm1 ac1 pin1 0",
+        "vm2 ac2 pin2 0",
+        f"icurrent1 ac1 0 {pwl(current1)}",
+        f"icurrent2 ac2 0 {pwl(current2)}",
         "vsupply pincmp 0 2",
         "xdut pin1 pin2 pincmp pincmp 0 rectifier",
         f".tran 0.1n {14 * PERIOD!r}",
@@ -352,6 +463,7 @@ def made_up_deck(folder, name):
         block,
         'echo "turn_ons = $&turn_ons"',
         'echo "ton_lag_ns = $&ton_lag_ns"',
+        'echo "off_current_pct = $&off_current_pct"',
         ".endc",
         ".end",
         "",
@@ -373,24 +485,29 @@ def made_up_runs(tmp_path_factory):
 
 @pytest.mark.parametrize("name", MADE_UP)
 def test_deck_on_made_up_waves(made_up_runs, name):
-    *_waves, count, lag = MADE_UP[name]
+    *_waves, count, lag, share = MADE_UP[name]
     assert made_up_runs[name]["turn_ons"] == count
     assert made_up_runs[name]["ton_lag_ns"] == pytest.approx(lag, abs=1e-3)
+    assert made_up_runs[name]["off_current_pct"] == pytest.approx(share, abs=1e-3)
 
 
 @pytest.mark.parametrize("name", MADE_UP)
 def test_counting_on_made_up_waves(name):
-    *_waves, count, lag = MADE_UP[name]
-    gates, terminals = made_up_waves(name)
-    corner_times = [at for signal in gates + terminals for at, _volts in signal]
+    *_waves, count, lag, share = MADE_UP[name]
+    gates, terminals, currents = made_up_waves(name)
+    corner_times = [at for signal in gates + terminals + currents for at, _value in signal]
     time = np.union1d(np.arange(0, 14 * PERIOD, 0.1e-9), corner_times)
-    gates = [np.interp(time, *zip(*signal)) - 1 for signal in gates]
+    voltages = [np.interp(time, *zip(*signal)) for signal in gates]
+    gates = [voltage - 1 for voltage in voltages]
+    openings = [voltage - 2 * ON_LEVEL for voltage in voltages]
     terminals = [np.interp(time, *zip(*signal)) for signal in terminals]
+    forwards = [np.interp(time, *zip(*signal)) for signal in currents]
     rises = [upward(time, gate) for gate in gates]
-    arms = [upward(time, terminal - 1) for terminal in terminals]
+    arms = [terminal - 1 for terminal in terminals]
     falls = [downward(time, terminal) for terminal in terminals]
     assert turn_ons(rises, WINDOW[0], PERIOD) == count
-    assert ton_lag_ns(rises, arms, falls, *WINDOW) == pytest.approx(lag, abs=1e-6)
+    assert ton_lag_ns(rises, [upward(time, arm) for arm in arms], falls, *WINDOW) == pytest.approx(lag, abs=1e-6)
+    assert off_current_pct(time, openings, arms, forwards, *WINDOW) == pytest.approx(share, abs=1e-6)
 
 
 def test_doubled_pulse_counts_two():
@@ -431,3 +548,16 @@ def test_garbled_wave_file_fails(tmp_path):
     path.write_text("0 1 0 2\n1e-9 1.x 1e-9 2\n")
     with pytest.raises(ValueError):
         waves(path, 2)
+
+
+def test_off_current_without_wave_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        waves_off_current_pct(tmp_path / "none.txt", *WINDOW)
+
+
+def test_off_current_on_garbled_wave_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    count = len(WAVES["steady"].split())
+    path.write_text(" ".join(["0"] * 2 * count) + "\n" + " ".join(["1e-9"] * (2 * count - 1) + ["1.x"]) + "\n")
+    with pytest.raises(ValueError):
+        waves_off_current_pct(path, *WINDOW)

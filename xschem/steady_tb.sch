@@ -143,7 +143,7 @@ C {lab_pin.sym} -40 560 0 0 {name=l42 sig_type=std_logic lab=ac1}
 T {steady bench} -1400 -420 0 0 0.6 0.6 {}
 T {f0, l1, q1, rs, l2, q2, kc, rl, cl and vdd come from the corner in signoff/rectifier.limits.toml.
 The other parameters, the start point and the analysis are in benches/steady.sp.
-Its control script sets vamplitude and the start point from two probes and measures over ten carrier cycles.} -1400 -360 0 0 0.3 0.3 {}
+Its control script sets vamplitude and the start point from one probe and measures over three carrier cycles, cycles 4 to 7.} -1400 -360 0 0 0.3 0.3 {}
 T {drive} -1400 -260 0 0 0.4 0.4 {layer=8}
 T {primary} -960 -260 0 0 0.4 0.4 {layer=8}
 T {secondary} -700 -30 0 0 0.4 0.4 {layer=8}

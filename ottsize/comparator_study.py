@@ -1,0 +1,183 @@
+import argparse
+import csv
+import math
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from ottsize import spice
+from ottsize.files import read_toml
+
+ROOT = Path(__file__).resolve().parent.parent
+SETS = ROOT / "study/comparator_sets.toml"
+BASE = ROOT / "tests/cases/rectifier_v1.spice"
+STEADY = ROOT / "benches/steady.sp"
+LIMITS = ROOT / "signoff/rectifier.limits.toml"
+CORNERS = ["typ_85", "typ_0", "slow_0", "slow_85", "fast_0", "fast_85"]
+INPUTS = [2.5, 3.0, 3.3]
+KEYS = ("name", "about", "load", "load_finger", "pair_unit", "input", "replica_load", "replica_finger",
+        "replica_input", "release")
+
+# worst of each figure over the points: the least VCR and PCE, the most of the others, and for the
+# turn-ons both ends, since one conduction per cycle is the only good count
+WORST = {"vcr": min, "pce_pct": min, "qrev_pct": max, "ibias_ua": max, "turn_ons": max,
+         "off_current_pct": max}
+
+
+class StudyError(Exception):
+    pass
+
+
+def load_sets(path=SETS):
+    path = Path(path)
+    found = read_toml(path, StudyError, "comparator sets").get("set")
+    if not isinstance(found, list) or not found:
+        raise StudyError(f"{path}: no [[set]] entries")
+    names = set()
+    for entry in found:
+        missing = [key for key in KEYS if key not in entry]
+        if missing:
+            raise StudyError(f"{path}: set {entry.get('name')} has no {', '.join(missing)}")
+        if entry["release"] not in ("inverter", "pmos"):
+            raise StudyError(f"{path}: set {entry['name']}: release is inverter or pmos")
+        if entry["name"] in names:
+            raise StudyError(f"{path}: set {entry['name']} is listed twice")
+        names.add(entry["name"])
+    return found
+
+
+def width(value):
+    return f"{value:.4g}u"
+
+
+def comparator(entry):
+    """rect_cmp of Rectifier v1 with a hold PMOS on out, a main turn-off branch of the set's size and a
+    replica branch that resets the arm latch once the terminal lies below the replica's threshold."""
+    load, finger, unit, count = entry["load"], entry["load_finger"], entry["pair_unit"], entry["input"]
+    replica = entry["replica_input"]
+    release = {
+        "inverter": ["XMP11 s r vcmp vcmp sg13_hv_pmos w=0.3u l=0.45u ng=1",
+                     "XMN19 s r vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1",
+                     "XMN20 arm s vss vss sg13_hv_nmos w=1u l=0.45u ng=1"],
+        "pmos": ["XMP11 armb r vcmp vcmp sg13_hv_pmos w=1u l=0.45u ng=1"],
+    }[entry["release"]]
+    lines = [
+        ".subckt rect_cmp in vcmp pb gate vss",
+        "XMP1 nh pb vcmp vcmp sg13_hv_pmos w=0.7u l=1u ng=1",
+        f"XMP2 out pb vcmp vcmp sg13_hv_pmos w={width(load * finger)} l=1u ng={load}",
+        "XMN6 nh nh nr vss sg13_hv_nmos w=2u l=1u ng=1",
+        f"XMN1 nr nr vss vss sg13_hv_nmos w={width(unit)} l=1u ng=1",
+        f"XMN2 hx nr in vss sg13_hv_nmos w={width(unit * count)} l=1u ng={count}",
+        "XMN8 out o1 hx vss sg13_hv_nmos w=2u l=0.45u ng=1",
+        "XMN7 ax nh in vss sg13_hv_nmos w=4u l=1u ng=1",
+        "XMN9 out arm ax vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMN16 vss nr vss vss sg13_hv_nmos w=14u l=10u ng=2",
+        "XMN17 vss nh vss vss sg13_hv_nmos w=7u l=7u ng=1",
+        "XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.3u l=0.45u ng=1",
+        "XMN3 o1 out vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMP4 o2 o1 vcmp vcmp sg13_hv_pmos w=2u l=0.45u ng=1",
+        "XMN4 o2 o1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMP5 gate o2 vcmp vcmp sg13_hv_pmos w=6u l=0.45u ng=2",
+        "XMN5 gate o2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1",
+        "XMP6 d o2 vcmp vcmp sg13_hv_pmos w=0.3u l=10u ng=1",
+        "XMN10 d o2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
+        "XMN11 vss d vss vss sg13_hv_nmos w=2u l=2u ng=1",
+        "XMN12 armb in vss vss sg13_hv_nmos w=0.5u l=1u ng=1",
+        "XMN13 arm d vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMP7 arm armb vcmp vcmp sg13_hv_pmos w=0.3u l=2u ng=1",
+        "XMN14 arm armb vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
+        "XMP8 armb arm vcmp vcmp sg13_hv_pmos w=0.3u l=2u ng=1",
+        "XMN15 armb arm vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
+        "XMP9 out o1 vcmp vcmp sg13_hv_pmos w=0.3u l=1u ng=1",
+        f"XMP10 r pb vcmp vcmp sg13_hv_pmos w={width(entry['replica_load'] * entry['replica_finger'])} l=1u "
+        f"ng={entry['replica_load']}",
+        f"XMN18 r nr in vss sg13_hv_nmos w={width(replica['w'])} l={width(replica['l'])} ng={replica['ng']}",
+        *release,
+        ".ends",
+    ]
+    return "\n".join(lines)
+
+
+def netlist(entry, base=BASE):
+    text = Path(base).read_text()
+    start = text.find(".subckt rect_cmp ")
+    end = text.find(".ends", start)
+    if start < 0 or end < 0:
+        raise StudyError(f"{base}: no rect_cmp subcircuit")
+    return text[:start] + comparator(entry) + text[end + len(".ends"):]
+
+
+def run_point(job):
+    name, cells, corner, vdd, folder = job
+    try:
+        return name, corner, vdd, spice.run(STEADY, cells, LIMITS, corner, vdd, folder), None
+    except spice.SpiceError as problem:
+        return name, corner, vdd, {}, str(problem)
+
+
+def worst(points):
+    """Worst of each figure over a set's points, with the point, from [(corner, vdd, figures)]."""
+    if not points:
+        raise StudyError("no points")
+    result = {}
+    for figure, pick in WORST.items():
+        found = [(figures[figure], corner, vdd) for corner, vdd, figures in points if figure in figures]
+        if len(found) != len(points):
+            raise StudyError(f"{figure} is missing at {len(points) - len(found)} of {len(points)} points")
+        if any(not math.isfinite(value) for value, _, _ in found):
+            raise StudyError(f"{figure} is not a number at some point")
+        value = pick(value for value, _, _ in found)
+        result[figure] = next((value, corner, vdd) for value2, corner, vdd in found if value2 == value)
+    result["fewest_turn_ons"] = min(((figures["turn_ons"], corner, vdd) for corner, vdd, figures in points),
+                                    key=lambda item: item[0])
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ottsize.comparator_study",
+                                     description="Steady runs of the Rectifier v2 comparator sets on the schematic.")
+    parser.add_argument("names", nargs="*", help="sets to run, all when none is named")
+    parser.add_argument("--sets", default=str(SETS))
+    parser.add_argument("--out", default="build/comparator_study")
+    parser.add_argument("-j", "--jobs", type=int, default=max(1, len(os.sched_getaffinity(0)) // 2))
+    args = parser.parse_args(argv)
+    try:
+        sets = load_sets(args.sets)
+        unknown = set(args.names) - {entry["name"] for entry in sets}
+        if unknown:
+            raise StudyError(f"no set named {', '.join(sorted(unknown))}")
+        chosen = [entry for entry in sets if not args.names or entry["name"] in args.names]
+        out = Path(args.out)
+        jobs = []
+        for entry in chosen:
+            folder = out / entry["name"]
+            folder.mkdir(parents=True, exist_ok=True)
+            cells = folder / "rectifier.spice"
+            cells.write_text(netlist(entry))
+            jobs += [(entry["name"], cells, corner, vdd, folder / f"{corner}_{vdd}") for corner in CORNERS for vdd in INPUTS]
+        results = {entry["name"]: [] for entry in chosen}
+        failed = []
+        with ProcessPoolExecutor(args.jobs) as pool, open(out / "points.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["set", "corner", "vdd", *WORST])
+            for name, corner, vdd, figures, problem in pool.map(run_point, jobs):
+                if problem:
+                    failed.append(f"{name} {corner} {vdd}: {problem}")
+                    continue
+                results[name].append((corner, vdd, figures))
+                writer.writerow([name, corner, vdd, *(figures.get(figure, "") for figure in WORST)])
+        for name, points in results.items():
+            picked = worst(points)
+            print(name + ": " + ", ".join(f"{figure} {value:.4g} at {corner} {vdd}"
+                                          for figure, (value, corner, vdd) in picked.items()))
+        if failed:
+            raise StudyError("runs failed: " + "; ".join(failed))
+    except StudyError as problem:
+        print(f"comparator study: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+import math
+
+import pytest
+
+from ottsize import comparator_study
+from ottsize.comparator_study import StudyError, load_sets, netlist, worst
+
+FIGURES = {"vcr": 0.9, "pce_pct": 85.0, "qrev_pct": 1.0, "ibias_ua": 25.0, "turn_ons": 1, "off_current_pct": 5.0}
+
+
+def point(corner, vdd, **changes):
+    return corner, vdd, dict(FIGURES, **changes)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_each_figure_in_both_orders(order):
+    points = [point("typ_85", 2.5, vcr=0.84, qrev_pct=6.0, turn_ons=2),
+              point("fast_0", 3.3, pce_pct=60.0, ibias_ua=31.0, off_current_pct=40.0, turn_ons=0)][::order]
+    picked = worst(points)
+    assert picked["vcr"] == (0.84, "typ_85", 2.5)
+    assert picked["qrev_pct"] == (6.0, "typ_85", 2.5)
+    assert picked["turn_ons"] == (2, "typ_85", 2.5)
+    assert picked["pce_pct"] == (60.0, "fast_0", 3.3)
+    assert picked["ibias_ua"] == (31.0, "fast_0", 3.3)
+    assert picked["off_current_pct"] == (40.0, "fast_0", 3.3)
+    assert picked["fewest_turn_ons"] == (0, "fast_0", 3.3)
+
+
+def test_worst_fails_on_a_missing_figure():
+    broken = point("typ_0", 3.0)
+    del broken[2]["qrev_pct"]
+    with pytest.raises(StudyError, match="qrev_pct is missing at 1 of 2"):
+        worst([point("typ_85", 2.5), broken])
+
+
+def test_worst_fails_on_a_figure_that_is_not_a_number():
+    with pytest.raises(StudyError, match="not a number"):
+        worst([point("typ_85", 2.5, vcr=math.nan)])
+
+
+def test_worst_fails_without_points():
+    with pytest.raises(StudyError, match="no points"):
+        worst([])
+
+
+def test_committed_sets_build_their_comparator():
+    for entry in load_sets():
+        text = netlist(entry)
+        body = text[text.index(".subckt rect_cmp"):]
+        body = body[:body.index(".ends")]
+        assert f"ng={entry['load']}" in next(line for line in body.splitlines() if line.startswith("XMP2 "))
+        assert "XMP9 out o1 vcmp" in body and "XMN18 r nr in" in body
+        assert " m=" not in body
+        assert text.count(".subckt rect_cmp ") == 1
+
+
+def test_sets_file_without_a_key_fails(tmp_path):
+    path = tmp_path / "sets.toml"
+    path.write_text('[[set]]\nname = "a"\nabout = "b"\n')
+    with pytest.raises(StudyError, match="has no load"):
+        load_sets(path)
+
+
+def test_garbled_sets_file_fails(tmp_path):
+    path = tmp_path / "sets.toml"
+    path.write_text("[[set]\nname = \n")
+    with pytest.raises(StudyError):
+        load_sets(path)
+
+
+def test_base_without_the_comparator_fails(tmp_path):
+    base = tmp_path / "cells.spice"
+    base.write_text(".subckt rect_bias vcmp pb vss\n.ends\n")
+    with pytest.raises(StudyError, match="no rect_cmp"):
+        netlist(load_sets()[0], base)
+
+
+def test_unknown_set_name_fails(capsys):
+    assert comparator_study.main(["nosuchset", "--out", "/nonexistent/never"]) == 1
+    assert "no set named nosuchset" in capsys.readouterr().err
