@@ -16,8 +16,14 @@ STEADY = ROOT / "benches/steady.sp"
 LIMITS = ROOT / "signoff/rectifier.limits.toml"
 CORNERS = ["typ_85", "typ_0", "slow_0", "slow_85", "fast_0", "fast_85"]
 INPUTS = [2.5, 3.0, 3.3]
-KEYS = ("name", "about", "load", "load_finger", "pair_unit", "input", "replica_load", "replica_finger",
-        "replica_input", "release")
+KEYS = {
+    "replica": ("name", "about", "topology", "load", "load_finger", "pair_unit", "input", "replica_load",
+                "replica_finger", "replica_input", "release"),
+    "state": ("name", "about", "topology", "load", "load_finger", "pair_unit", "input", "turn_on", "timer_length",
+              "timer_cap"),
+}
+# a run that the solver holds at tiny steps is stopped here and counted, as a hung run would stop CI
+TIMEOUT = 300
 
 # worst of each figure over the points: the least VCR and PCE, the most of the others, and for the
 # turn-ons both ends, since one conduction per cycle is the only good count
@@ -36,10 +42,12 @@ def load_sets(path=SETS):
         raise StudyError(f"{path}: no [[set]] entries")
     names = set()
     for entry in found:
-        missing = [key for key in KEYS if key not in entry]
+        if entry.get("topology") not in KEYS:
+            raise StudyError(f"{path}: set {entry.get('name')}: topology is {' or '.join(KEYS)}")
+        missing = [key for key in KEYS[entry["topology"]] if key not in entry]
         if missing:
             raise StudyError(f"{path}: set {entry.get('name')} has no {', '.join(missing)}")
-        if entry["release"] not in ("inverter", "pmos"):
+        if entry["topology"] == "replica" and entry["release"] not in ("inverter", "pmos"):
             raise StudyError(f"{path}: set {entry['name']}: release is inverter or pmos")
         if entry["name"] in names:
             raise StudyError(f"{path}: set {entry['name']} is listed twice")
@@ -52,6 +60,10 @@ def width(value):
 
 
 def comparator(entry):
+    return {"replica": replica_comparator, "state": state_comparator}[entry["topology"]](entry)
+
+
+def replica_comparator(entry):
     """rect_cmp of Rectifier v1 with a hold PMOS on out, a main turn-off branch of the set's size and a
     replica branch that resets the arm latch once the terminal lies below the replica's threshold."""
     load, finger, unit, count = entry["load"], entry["load_finger"], entry["pair_unit"], entry["input"]
@@ -99,6 +111,53 @@ def comparator(entry):
     return "\n".join(lines)
 
 
+def state_comparator(entry):
+    """rect_cmp whose turn-off input drives its own node hx. The arm latch is reset once hx has fallen
+    with the switch on, after which the keeper holds out low until hx rises again and the PMOS stack
+    pulls out high. The open state is held by XMP9, and XMN28 holds it while the terminal is high."""
+    load, finger, unit, count = entry["load"], entry["load_finger"], entry["pair_unit"], entry["input"]
+    cap = entry["timer_cap"]
+    lines = [
+        ".subckt rect_cmp in vcmp pb gate vss",
+        "XMP1 nh pb vcmp vcmp sg13_hv_pmos w=0.7u l=1u ng=1",
+        "XMN6 nh nh nr vss sg13_hv_nmos w=2u l=1u ng=1",
+        f"XMN1 nr nr vss vss sg13_hv_nmos w={width(unit)} l=1u ng=1",
+        "XMN16 vss nr vss vss sg13_hv_nmos w=14u l=10u ng=2",
+        "XMN17 vss nh vss vss sg13_hv_nmos w=7u l=7u ng=1",
+        f"XMP2 hx pb vcmp vcmp sg13_hv_pmos w={width(load * finger)} l=1u ng={load}",
+        f"XMN2 hx nr in vss sg13_hv_nmos w={width(unit * count)} l=1u ng={count}",
+        "XMP16 hxb hx vcmp vcmp sg13_hv_pmos w=0.5u l=0.45u ng=1",
+        "XMN26 hxb hx vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
+        f"XMN7 ax nh in vss sg13_hv_nmos w={width(entry['turn_on'])} l=1u ng=1",
+        "XMN9 out arm ax vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMP9 out o1 vcmp vcmp sg13_hv_pmos w=0.3u l=1u ng=1",
+        "XMN21 out hxb w1 vss sg13_hv_nmos w=0.3u l=1u ng=1",
+        "XMN30 w1 o1 vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
+        "XMP12 u hxb vcmp vcmp sg13_hv_pmos w=1u l=0.45u ng=1",
+        "XMP13 out arm u vcmp sg13_hv_pmos w=1u l=0.45u ng=1",
+        "XMN20 arm hxb v1 vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMN22 v1 gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.3u l=0.45u ng=1",
+        "XMN3 o1 out vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMN28 o1 in vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
+        "XMP4 o2 o1 vcmp vcmp sg13_hv_pmos w=2u l=0.45u ng=1",
+        "XMN4 o2 o1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMP5 gate o2 vcmp vcmp sg13_hv_pmos w=6u l=0.45u ng=2",
+        "XMN5 gate o2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1",
+        f"XMP6 d o2 vcmp vcmp sg13_hv_pmos w=0.3u l={width(entry['timer_length'])} ng=1",
+        "XMN10 d o2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
+        f"XMN11 vss d vss vss sg13_hv_nmos w={width(cap['w'])} l={width(cap['l'])} ng=1",
+        "XMN12 armb in vss vss sg13_hv_nmos w=0.5u l=1u ng=1",
+        "XMN13 arm d vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMP7 arm armb vcmp vcmp sg13_hv_pmos w=0.3u l=2u ng=1",
+        "XMN14 arm armb vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
+        "XMP8 armb arm vcmp vcmp sg13_hv_pmos w=0.3u l=2u ng=1",
+        "XMN15 armb arm vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
+        ".ends",
+    ]
+    return "\n".join(lines)
+
+
 def netlist(entry, base=BASE):
     text = Path(base).read_text()
     start = text.find(".subckt rect_cmp ")
@@ -111,7 +170,7 @@ def netlist(entry, base=BASE):
 def run_point(job):
     name, cells, corner, vdd, folder = job
     try:
-        return name, corner, vdd, spice.run(STEADY, cells, LIMITS, corner, vdd, folder), None
+        return name, corner, vdd, spice.run(STEADY, cells, LIMITS, corner, vdd, folder, TIMEOUT), None
     except spice.SpiceError as problem:
         return name, corner, vdd, {}, str(problem)
 

@@ -49,15 +49,24 @@ def test_committed_sets_build_their_comparator():
         body = text[text.index(".subckt rect_cmp"):]
         body = body[:body.index(".ends")]
         assert f"ng={entry['load']}" in next(line for line in body.splitlines() if line.startswith("XMP2 "))
-        assert "XMP9 out o1 vcmp" in body and "XMN18 r nr in" in body
+        assert "XMP9 out o1 vcmp" in body
+        assert ("XMN18 r nr in" in body) == (entry["topology"] == "replica")
+        assert ("XMN20 arm hxb v1" in body) == (entry["topology"] == "state")
         assert " m=" not in body
         assert text.count(".subckt rect_cmp ") == 1
 
 
 def test_sets_file_without_a_key_fails(tmp_path):
     path = tmp_path / "sets.toml"
-    path.write_text('[[set]]\nname = "a"\nabout = "b"\n')
+    path.write_text('[[set]]\ntopology = "state"\nname = "a"\nabout = "b"\n')
     with pytest.raises(StudyError, match="has no load"):
+        load_sets(path)
+
+
+def test_sets_file_with_an_unknown_topology_fails(tmp_path):
+    path = tmp_path / "sets.toml"
+    path.write_text('[[set]]\ntopology = "latch"\nname = "a"\nabout = "b"\n')
+    with pytest.raises(StudyError, match="topology is replica or state"):
         load_sets(path)
 
 
