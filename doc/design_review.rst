@@ -183,6 +183,58 @@ and on the 40 samples of each mismatch row.
        specification's limit. Its worst sample gives 1.66 %.
      - The qrev_mismatch_high row.
 
+Findings of the schematic review
+--------------------------------
+
+The plan was reviewed a third time with the Rectifier v1 netlist and its results, after its
+schematic closed a switch twice in one cycle at 5 of 18 points while its extracted netlist met
+every row but the ``vcmp`` current. The plan gained rules 4 and 5 of the block, the schematic
+acceptance in CI and the margin reader.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 36 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 13
+     - The timer of the minimum on-time hands the switch to the turn-off input before the
+       loop current can hold it there. On the schematic at fast_0 and 3.0 V the switch opens
+       3 ns into a window of more than 10 ns, and the terminal falls far enough for the
+       disabled comparator enables to close it again.
+     - high
+     - Rule 3 of the plan arms the turn-off comparison by state, once the terminal has been
+       below the turn-off threshold in the present conduction, and keeps the timer as a
+       maximum on-time. The steady bench prints ``off_current_pct``. Rectifier v1 keeps its
+       timer, and the state-armed comparator of Rectifier v2 is not drawn yet (section
+       Rectifier v2 on the schematic below).
+     - ``off_current_pct``, compared with its waveforms in ``tests/test_bench_figures.py``;
+       the vcr and one_conduction rows of the schematic acceptance, which stand in
+       ``signoff/pending`` under ``ottsize:schematic``.
+   * - 14
+     - Step 3 of the sizing flow would rank size sets by their extracted margins alone, and
+       the v1 set ``timer_1u5_small_driver`` that such a figure ranks first closes a switch
+       twice at 11 of 17 schematic points.
+     - high
+     - The plan's step 3 adds the schematic at its worst points to each trial and takes the
+       smallest margin over both netlists. Step 3 is not built yet, and
+       ``ottsize:sizing_step_3`` stands in ``signoff/pending``.
+     - The schematic acceptance in ``.ci/run``, which holds the committed sizes to both
+       benches at the 18 row points on the schematic.
+   * - 15
+     - A margin reader that took its rows from the lock alone would fail every schematic run
+       on the mismatch and model rows, which have no schematic value, and would leave out
+       one_conduction.
+     - medium
+     - ``ottsize.margins`` takes its rows from the project's configuration and the set that
+       each use names. The schematic set is the rows of the 18 points of both benches with
+       one_conduction and drive. The mismatch and model rows are judged on the extracted
+       netlist only.
+     - ``tests/test_margins.py`` and the schematic acceptance in ``.ci/run``.
+
 Findings of the design work
 ---------------------------
 

@@ -40,6 +40,8 @@ def load_sets(path=SETS):
                 raise StudyError(f"{path}: a set has no {key}")
         if entry["name"] in names:
             raise StudyError(f"{path}: set {entry['name']} is listed twice")
+        if "patch" in entry and (not isinstance(entry["patch"], str) or not (ROOT / entry["patch"]).is_file()):
+            raise StudyError(f"{path}: set {entry['name']}: patch {entry['patch']!r} is not a file of the project")
         names.add(entry["name"])
     return found
 
@@ -136,11 +138,25 @@ def copy_project(folder):
             shutil.copy2(source, target)
 
 
+def apply_patch(entry, folder):
+    """Applies the set's patch of the views, if it names one, to the copy in folder."""
+    if "patch" not in entry:
+        return
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(ROOT / entry["patch"])], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "patch.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise StudyError(f"set {entry['name']}: {entry['patch']} does not apply; see {folder}/patch.log")
+
+
 def run_set(entry, folder, cores):
     copy_project(folder)
+    apply_patch(entry, folder)
     path = folder / SIZES
     path.write_text(changed(path.read_text(), entry["changes"]))
-    sizes.load(path)
+    # a patched copy reads its sizes file with its own instance map, in make views
+    if "patch" not in entry:
+        sizes.load(path)
     environment = dict(os.environ)
     for command in (["make", "views"],
                     ["signoff", "sim", "signoff/rectifier.toml", "steady", "--samples", "0", "-j", str(cores),

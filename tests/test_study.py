@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 from ottsize import study
@@ -136,3 +139,35 @@ def test_missing_point_fails(tmp_path):
 
 def test_points_of_the_configuration():
     assert study.points() == {name: 18 for name in study.REPORTED}
+
+
+def test_v2_sets_apply_to_the_patched_copy(tmp_path):
+    entries = study.load_sets(study.ROOT / "study/rectifier_v2_sets.toml")
+    study.copy_project(tmp_path / "copy")
+    study.apply_patch(entries[0], tmp_path / "copy")
+    text = (tmp_path / "copy" / study.SIZES).read_text()
+    assert "keeper_p" in text and "keeper_p" not in SIZES
+    for entry in entries:
+        assert entry["patch"] == "study/rectifier_v2.patch"
+        path = tmp_path / f"{entry['name']}.toml"
+        path.write_text(study.changed(text, entry["changes"]))
+        check = subprocess.run([sys.executable, "-c", f"from ottsize import sizes; sizes.load({str(path)!r})"],
+                               cwd=tmp_path / "copy", capture_output=True, text=True)
+        assert check.returncode == 0, check.stderr
+
+
+def test_missing_patch_fails(tmp_path):
+    path = tmp_path / "sets.toml"
+    path.write_text('[[set]]\nname = "a"\nabout = "b"\npatch = "study/nothing.patch"\n'
+                    'changes = { "rect_cmp.mirror_units" = 20 }\n')
+    with pytest.raises(study.StudyError, match="not a file of the project"):
+        study.load_sets(path)
+
+
+def test_patch_that_does_not_apply_fails(tmp_path):
+    folder = tmp_path / "copy"
+    (folder / "design").mkdir(parents=True)
+    (folder / study.SIZES).write_text(SIZES)
+    with pytest.raises(study.StudyError, match="does not apply"):
+        study.apply_patch({"name": "stale", "patch": "tests/cases/stale_view.patch"}, folder)
+    assert (folder / study.SIZES).read_text() == SIZES
