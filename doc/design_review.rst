@@ -209,8 +209,8 @@ acceptance in CI and the margin reader.
      - Rule 3 of the plan arms the turn-off comparison by state, once the terminal has been
        below the turn-off threshold in the present conduction, and keeps the timer as a
        maximum on-time. The steady bench prints ``off_current_pct``. Rectifier v1 keeps its
-       timer, and the state-armed comparator of Rectifier v2 is not drawn yet (section
-       Rectifier v2 on the schematic below).
+       timer. The state-armed comparator of Rectifier v2 is drawn as a patch of the views and
+       does not yet meet the rows on the extracted netlist (section Rectifier v2 below).
      - ``off_current_pct``, compared with its waveforms in ``tests/test_bench_figures.py``;
        the vcr and one_conduction rows of the schematic acceptance, which stand in
        ``signoff/pending`` under ``ottsize:schematic``.
@@ -519,6 +519,272 @@ and 3.0 V, slow_0 and 3.3 V and fast_0 and 2.5 V with 7.5 um fingers, where ``to
 by 6 to 33 %. Which node holds the state was not traced. Since a change of the layout alone
 moves the block into it, the switches keep their finger counts. Rectifier v2 changes how the
 comparator holds its states and is to be run against the same copies.
+
+Rectifier v2
+~~~~~~~~~~~~
+
+Rectifier v2 keeps the switches, the hold devices and the bias of Rectifier v1 and changes the
+comparator to rules 3 to 5 of the plan. Its candidates were first run on the schematic alone, with
+``python3 -m ottsize.comparator_study -j 5`` on 2026-12-24. The study puts each set's comparator
+into the schematic netlist of Rectifier v1 in ``tests/cases/rectifier_v1.spice`` and runs the
+steady bench at the 18 row points. The replica sets keep v1's output node and add a replica of the
+turn-off input that arms the turn-off. The state sets give the turn-off input its own node ``hx``,
+clear the arm latch once ``hx`` has fallen with the switch closed, pull ``out`` high through a PMOS
+stack once ``hx`` rises again, and hold each state with a keeper on ``out``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 12 12 8 10 8
+
+   * - Set
+     - Kind
+     - VCR
+     - PCE
+     - qrev
+     - ``vcmp`` current
+     - ``turn_ons``
+     - ``off_current_pct``
+     - Runs that did not end
+   * - hold_and_replica
+     - replica
+     - 0.814
+     - 63.1 %
+     - 43.2 %, slow_85 2.5 V
+     - 31.9 uA
+     - 1
+     - 41.4
+     - 0
+   * - reachable_threshold
+     - replica
+     - 0.833
+     - 55.5 %
+     - 59.7 %, slow_0 3.3 V
+     - 28.2 uA
+     - 1
+     - 0
+     - 0
+   * - wide_load
+     - replica
+     - 0.850
+     - 77.0 %
+     - 27.0 %, slow_0 2.5 V
+     - 33.9 uA
+     - 1
+     - 0
+     - 0
+   * - narrow_pair
+     - replica
+     - 0.851
+     - 77.4 %
+     - 21.5 %, slow_85 2.5 V
+     - 33.8 uA
+     - 1
+     - 0
+     - 0
+   * - state_long_timer
+     - state
+     - 0.876
+     - 86.1 %
+     - 6.11 %, typ_0 2.5 V
+     - 30.1 uA
+     - 1
+     - 23.9
+     - 1
+   * - state_short_timer
+     - state
+     - 0.876
+     - 86.0 %
+     - 6.31 %, typ_0 2.5 V
+     - 30.7 uA
+     - 1
+     - 27.3
+     - 0
+   * - state_narrow_turn_on
+     - state
+     - 0.877
+     - 86.2 %
+     - 3.66 %, slow_0 2.5 V
+     - 30.5 uA
+     - 1
+     - 24.1
+     - 0
+
+Each figure is the worst over the set's points, the least VCR and PCE and the largest of the
+others. The replica sets close each switch once per cycle, but their reverse charge is 21.5 to
+59.7 %. The DC turn-off threshold of v1, 150 to 215 mV below zero, lies below the least voltage
+that the terminal reaches at some points, 111 mV below zero at fast_0 and 2.5 V, so the replica
+never arms there, and a threshold that the terminal does reach makes the replica trip too late.
+The state sets meet VCR, PCE and one conduction at every point on the schematic. The run of
+state_long_timer at typ_0 and 3.3 V did not end within the study's 300 s limit. The set
+state_narrow_turn_on, with a 2 um turn-on input, a timer of 4 um on a 4 x 4 um capacitor and the
+load in 6 fingers of 3.5 um against 8 input units, was the one carried into the views.
+
+The patch ``study/rectifier_v2.patch`` draws that set into the sizes file, the schematic and the
+layout generator, and its block is clean in DRC and LVS (``signoff run signoff/rectifier.toml
+--only drc,lvs,pex``). Its RC-extracted netlist has 189 devices against 201 for Rectifier v1. The
+size sets of ``study/rectifier_v2_sets.toml`` ran on 2026-12-24 with ``python3 -m ottsize.study``
+in a worktree that held the patch, and then on their schematics with ``signoff sim
+signoff/rectifier.toml steady --schematic --samples 0 --at vdd=2.5,3.0,3.3`` in each set's folder.
+The line "first layout" is the same sizes with the pair at the right of its row, run with
+``signoff sim signoff/rectifier.toml steady --samples 0 --at vdd=2.5,3.0,3.3`` before the pair was
+moved. The limits are 0.85, 65 %, 5 % and 30 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 9 9 14 11 8 10 9
+
+   * - Set
+     - Netlist
+     - VCR
+     - PCE
+     - qrev
+     - ``vcmp`` current
+     - ``turn_ons``
+     - ``off_current_pct``
+     - Runs that did not end
+   * - first layout
+     - extracted
+     - 0.781
+     - 33.5 %
+     - 75.9 %, slow_0 3.0 V
+     - 49.4 uA
+     - 1
+     - 0
+     - 0
+   * - v2_pair_left
+     - extracted
+     - 0.790
+     - 47.5 %
+     - 65.1 %, slow_0 3.0 V
+     - 48.8 uA
+     - 1
+     - 8.5
+     - 0
+   * -
+     - schematic
+     - 0.877
+     - 86.2 %
+     - 3.68 %, slow_0 2.5 V
+     - 30.5 uA
+     - 1
+     - 24.9
+     - 1, slow_0 3.3 V
+   * - v2_low_trip
+     - extracted
+     - 0.808
+     - 61.1 %
+     - 46.5 %, slow_0 2.5 V
+     - 49.5 uA
+     - 1
+     - 0
+     - 0
+   * -
+     - schematic
+     - 0.877
+     - 86.2 %
+     - 3.53 %, slow_0 2.5 V
+     - 31.3 uA
+     - 1
+     - 84.2
+     - 1, fast_85 3.3 V
+   * - v2_low_trip_deeper
+     - extracted
+     - 0.828
+     - 70.1 %
+     - 31.1 %, slow_85 2.5 V
+     - 45.3 uA
+     - 1
+     - 7.0
+     - 0
+   * -
+     - schematic
+     - 0.874
+     - 85.0 %
+     - 11.2 %, fast_85 2.5 V
+     - 32.0 uA
+     - 1
+     - 79.0
+     - 1, fast_0 3.3 V
+   * - v2_low_trip_more_load
+     - extracted
+     - 0.819
+     - 44.3 %
+     - 53.4 %, fast_85 2.5 V
+     - 48.9 uA
+     - 1
+     - 2.4
+     - 0
+   * -
+     - schematic
+     - 0.856
+     - 81.9 %
+     - 14.7 %, typ_85 2.5 V
+     - 37.8 uA
+     - 1
+     - 84.0
+     - 2, fast_0 3.0 V and typ_0 3.3 V
+   * - v2_low_trip_four
+     - extracted
+     - 0.813
+     - 44.0 %
+     - 61.0 %, typ_85 2.5 V
+     - 41.8 uA
+     - 1
+     - 15.4
+     - 0
+   * - v2_lower_trip_four
+     - extracted
+     - 0.817
+     - 63.7 %
+     - 41.8 %, typ_0 2.5 V
+     - 41.8 uA
+     - 1
+     - 0
+     - 0
+   * - v2_wide_pair_four
+     - extracted
+     - 0.827
+     - 39.8 %
+     - 66.4 %, slow_0 2.5 V
+     - 43.2 uA
+     - 1
+     - 0.2
+     - 0
+   * - v2_low_trip_five
+     - extracted
+     - 0.805
+     - 62.2 %
+     - 39.6 %, slow_85 2.5 V
+     - 49.8 uA
+     - 1
+     - 1.2
+     - 0
+
+A run that did not end stopped with "timestep too small" and gave no figures, and its point is left
+out of the worst figures of its line. The run of v2_pair_left at slow_0 and 3.3 V failed its
+operating point, stalled in ngspice's transient fallback and wrote 1.3 GB of model warnings
+before it was stopped by hand after about 8 minutes. The last four sets have no schematic line,
+since their extracted lines were already far from the limits.
+
+No set meets the reverse charge on the extracted netlist, and the first two miss it at 17 of 18
+points. A steady run of the first layout at typ_85 and 3.0 V with the comparator's nodes written
+out shows why. During conduction ``hx`` follows the terminal down to about -0.2 V. Once the input
+current falls below the load, the load alone charges ``hx`` back up to the trip point of its
+inverter, about 1.5 V of swing. ``hx`` passes 0 V at 59.4 ns, the current reverses at 61.3 ns,
+``hx`` reaches the trip point at about 65 ns, and the gate falls at 67.2 ns with 4.1 mA
+flowing back. The extracted ``hx`` carries 47.9 fF of wiring with the pair at the right and
+40.8 fF with it at the left, against 22 fF on v1's ``out``, and most of it couples to ``vss``,
+``vcmp`` and ``nr``. A lower trip point or a threshold further below zero brings the extracted
+opening earlier, but the same sizes open near the peak of the current on the schematic
+(``off_current_pct`` 79 to 84), and 4 or 5 input units put the threshold where some points never
+arm. The ``vcmp`` current of the extracted sets is 41.8 to 49.8 uA, more than Rectifier v1's
+38.6 uA. One likely cause is that the slow ``hx`` holds its inverter near the trip point for
+nanoseconds in each cycle, but no run has separated the lines of that current.
+
+The size changes therefore move the delay between the two netlists without making it small on
+either. The next attempt has to change the circuit at ``hx``, its swing or its capacitance, so
+that the turn-off delay is small on both netlists. Until then Rectifier v1 stays the block, and
+the v2 comparator is kept as the patch with its size sets.
 
 Sizing faults
 ~~~~~~~~~~~~~
