@@ -759,32 +759,91 @@ moved. The limits are 0.85, 65 %, 5 % and 30 uA.
      - 1
      - 1.2
      - 0
+   * - v2_short
+     - extracted
+     - 0.832
+     - 71.3 %
+     - 28.7 %, slow_85 2.5 V
+     - 51.2 uA
+     - 1
+     - 0
+     - 0
+   * - v2_short_deeper
+     - extracted
+     - 0.846
+     - 76.4 %
+     - 20.0 %, slow_85 2.5 V
+     - 49.5 uA
+     - 1
+     - 2.2
+     - 0
+   * -
+     - schematic
+     - 0.876
+     - 85.8 %
+     - 4.56 %, typ_0 2.5 V
+     - 34.2 uA
+     - 1
+     - 40.5
+     - 1, typ_0 3.3 V
+   * - v2_scaled_load
+     - extracted
+     - 0.805
+     - 61.3 %
+     - 40.5 %, slow_0 2.5 V
+     - 55.9 uA
+     - 1
+     - 5.3
+     - 0
+   * - v2_short_scaled
+     - extracted
+     - 0.829
+     - 70.9 %
+     - 26.8 %, slow_85 2.5 V
+     - 57.7 uA
+     - 1
+     - 0.5
+     - 0
 
 A run that did not end stopped with "timestep too small" and gave no figures, and its point is left
 out of the worst figures of its line. The run of v2_pair_left at slow_0 and 3.3 V failed its
 operating point, stalled in ngspice's transient fallback and wrote 1.3 GB of model warnings
-before it was stopped by hand after about 8 minutes. The last four sets have no schematic line,
-since their extracted lines were already far from the limits.
+before it was stopped by hand after about 8 minutes. Every schematic line has one or two runs
+that stopped, most of them with "timestep too small" at the bench's drive node ``p1``, so the v2
+comparator does not yet give a bench that finishes. The sets without a schematic line were not
+run on the schematic, since their extracted lines were already far from the limits.
 
 No set meets the reverse charge on the extracted netlist, and the first two miss it at 17 of 18
-points. A steady run of the first layout at typ_85 and 3.0 V with the comparator's nodes written
+points. The best, v2_short_deeper, misses it at 11 points, from 5.98 % at typ_0 and 2.5 V to
+19.96 % at slow_85 and 2.5 V, and meets it at the other five fast points and at typ_0 with 3.0 and 3.3 V. A steady run of the first layout at typ_85 and 3.0 V with the comparator's nodes written
 out shows why. During conduction ``hx`` follows the terminal down to about -0.2 V. Once the input
 current falls below the load, the load alone charges ``hx`` back up to the trip point of its
 inverter, about 1.5 V of swing. ``hx`` passes 0 V at 59.4 ns, the current reverses at 61.3 ns,
 ``hx`` reaches the trip point at about 65 ns, and the gate falls at 67.2 ns with 4.1 mA
 flowing back. The extracted ``hx`` carries 47.9 fF of wiring with the pair at the right and
 40.8 fF with it at the left, against 22 fF on v1's ``out``, and most of it couples to ``vss``,
-``vcmp`` and ``nr``. A lower trip point or a threshold further below zero brings the extracted
-opening earlier, but the same sizes open near the peak of the current on the schematic
+``vcmp`` and ``nr``. Shorter mirror and pair devices with half the width, which take drain off ``hx``, brought the
+worst reverse charge from 46.5 to 28.7 %, and one more step of the threshold to 20.0 %. A lower
+trip point or a threshold further below zero brings the extracted opening earlier, but the same sizes open near the peak of the current on the schematic
 (``off_current_pct`` 79 to 84), and 4 or 5 input units put the threshold where some points never
-arm. The ``vcmp`` current of the extracted sets is 41.8 to 49.8 uA, more than Rectifier v1's
-38.6 uA. One likely cause is that the slow ``hx`` holds its inverter near the trip point for
-nanoseconds in each cycle, but no run has separated the lines of that current.
+arm. The ``vcmp`` current of the extracted sets is 41.8 to 57.7 uA, more than Rectifier v1's
+38.6 uA. A run of ``python3 -m ottsize.supply`` on the extracted netlist of v2_short_deeper at
+fast_85 and 3.3 V, with the branch names of the v2 PMOS added to its table in the worktree, split
+its 49.5 uA into 2.1 uA of bias, 11.9 uA of static comparator current, 22.2 uA of inverters and
+logic and 13.3 uA of drivers. Against Rectifier v1 the logic line grew by 9.2 uA. The arm latch
+draws 7.4 uA of it, the second inverter 4.1 uA, the ``hx`` inverter 3.2 uA, the turn-off stack
+2.1 uA and the keeper 1.4 uA. These are the gates that the slow ``hx`` and the latch that it
+clears drive, which points at inverters held near their trip points, but no run has traced it.
+
+The v2 comparator as drawn meets rule 4 only in part. It has no enable on ``hx``, but its arm
+enable XMN9 still has its gate at ``vss`` while disarmed and its source on ``ax``, which follows
+the turn-on input below ``vss``. Every run above counted one turn-on per cycle, including the
+schematic runs that opened near the peak of the current.
 
 The size changes therefore move the delay between the two netlists without making it small on
 either. The next attempt has to change the circuit at ``hx``, its swing or its capacitance, so
-that the turn-off delay is small on both netlists. Until then Rectifier v1 stays the block, and
-the v2 comparator is kept as the patch with its size sets.
+that the turn-off delay is small on both netlists. Its logic has to be sized for the current as well. Until
+then Rectifier v1 stays the block, and the v2 comparator is kept as the patch with its size sets.
 
 Sizing faults
 ~~~~~~~~~~~~~

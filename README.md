@@ -27,7 +27,7 @@ The project needs Python 3.11, ngspice, xschem, Magic, Netgen, KLayout, the IHP 
 | `make signoff` | the main job: installs the Python packages, builds every view from the sizes file and runs `signoff run signoff/rectifier.toml` |
 | `make test` | installs the Python packages and runs the unit tests |
 
-`.ci/run` installs the system packages that it uses, runs `make test`, prints `signoff/pending` and runs the whole sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its figure and reason, and no release is cut while that list holds a row.
+`.ci/run` installs the system packages that it uses, runs `make test`, prints `signoff/pending`, builds the views, runs the schematic acceptance and then the whole sign-off, so that signoff's verdict is its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its figure and reason, and no release is cut while that list holds a row.
 
 | Target | Output |
 |---|---|
@@ -35,7 +35,11 @@ The project needs Python 3.11, ngspice, xschem, Magic, Netgen, KLayout, the IHP 
 | `make layout` | `build/layout/rectifier.mag` and `build/layout/rectifier.gds`, drawn by Magic |
 | `make views` | both |
 | `make pending` | prints the open items |
+| `make acceptance` | both benches on the xschem netlist at the 18 row points, with `signoff sim --schematic`, and the margin reader's table of the schematic set; it fails on a missed row that `signoff/pending` does not list |
 | `make study` | the size sets of `study/size_sets.toml`, each built in a copy under `build/study` and run on its extracted netlist at the row points of the steady bench, with one line of worst figures per set |
+| `python3 -m ottsize.study --sets study/rectifier_v2_sets.toml` | the size sets of the Rectifier v2 comparator, each on a copy patched with `study/rectifier_v2.patch` |
+| `python3 -m ottsize.comparator_study` | the comparator sets of `study/comparator_sets.toml` on the schematic of Rectifier v1, steady runs at the 18 row points, with one line of worst figures per set |
+| `python3 -m ottsize.margins SET VALUES` | the worst point and the margin of each row of the set `schematic` or `layout` from signoff's `spec/values.csv`, against the limits of `signoff/rectifier.toml` and the rows of `signoff/pending` |
 | `python3 -m ottsize.supply CELLS CORNER VDD FOLDER` | one steady run with a meter in the `vcmp` branch of every PMOS, printing the `vcmp` current in the plan's four lines |
 | `bin/ottsize size --step hand` | sizing step 1: device runs at every corner, the hand equations at every row point, the switch widths, the two sizing faults and the passive start-up, written to `build/size/hand/rectifier.sizes.toml` and `build/size/hand/report.md` |
 | `make hand` | the same, written to `design/rectifier.hand.sizes.toml` and `doc/sizing_step1.md` |

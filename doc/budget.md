@@ -67,18 +67,29 @@ On this machine the baseline no longer fits the 60 minutes of CI. The committed 
 
 ### Projection of the plan's full count
 
-The whole run already holds the plan's count of steady and startup runs on the extracted netlist, 158 and 18. The plan adds 36 schematic runs, both benches at the 18 row points. They ran with the committed decks on the schematic netlist, four at a time on cores 4 to 7 beside the two-core run of commit c263dae, and took 3.7 to 8.0 s for a steady run and 7.7 to 77.3 s for a startup run. The longest is the cold start at slow_0 and 3.0 V, which on the schematic does not settle by 20 us. On the schematic these runs also found VCR between 0.764 and 0.838 at all 18 points and two turn-ons in a cycle at five, which Rectifier v2 is to mend. The 6 model runs are not built yet and are counted at their 60 s cap. The three layout faults rebuild their copy in about 3 s and run DRC, LVS and extraction in about 15 s, about 55 core-seconds in all.
+The whole run holds the plan's count of steady and startup runs on the extracted netlist, 158 and 18. Since commit 70af678 `.ci/run` also holds the plan's 36 schematic runs, both benches at the 18 row points, as the schematic acceptance before the sign-off. The clean-clone `.ci/run` of commit 32d7986 on 2026-12-24, with an empty HOME, `CI=true` and all 8 cores, ended in `SIGNOFF OPEN` with exit status 0 after 703 s. Nothing else ran on the machine. Its parts are the following, with the bench runs summed as in the whole runs above.
+
+| Part of the run of commit 32d7986 | Core-seconds |
+|---|---|
+| unit tests, `make test`, measured alone with `/usr/bin/time` on the same commit | 170 |
+| schematic acceptance, 18 steady runs | 114 |
+| schematic acceptance, 18 startup runs | 307 |
+| steady runs of the spec check, 104 | 1,801 |
+| startup runs of the spec check, 18 | 650 |
+| steady runs of the faults check, 54 | 698 |
+| the whole `.ci/run`, user and system | 3,801 |
+
+The longest schematic run is the cold start at slow_0 and 3.0 V, 90.9 s, which on the schematic of Rectifier v1 does not settle by 20 us. The median steady run of the spec check took 17.1 s, against 14.9 s in the third whole run of commit c263dae, with the same decks and block, so the machine ran slower than on the day of that run.
 
 | Part | Core-seconds |
 |---|---|
-| the whole `.ci/run` of commit c263dae, third pair, user and system | 3,054 |
-| 36 schematic runs | 352 |
+| the whole `.ci/run` of commit 32d7986 | 3,801 |
 | 6 model runs at their cap | 360 |
 | 3 layout faults | 55 |
-| the plan's full count on this machine | 3,820 |
-| at twice the core-seconds, on 2 cores | 3,820 s |
+| the plan's full count on this machine | 4,216 |
+| at twice the core-seconds, on 2 cores | 4,216 s |
 
-At twice the measured core-seconds the plan's full count takes 63.7 minutes on 2 cores with both cores busy all the time. The two-core run of commit c263dae kept its two cores busy for 92 % of its time, which would make it longer still. The startup deck at 0.75 ns would take off about 190 core-seconds and bring the count to about 60 minutes, but it stops the cold start of the schematic at three row points (section Step study). The projection stands in `signoff/pending`, and the next lever is the device count of the Rectifier v2 comparator.
+The 6 model runs are not built yet and are counted at their 60 s cap. The three layout faults rebuild their copy in about 3 s and run DRC, LVS and extraction in about 15 s, about 55 core-seconds in all. At twice the measured core-seconds the plan's full count takes 70.3 minutes on 2 cores with both cores busy all the time, and `.ci/run` as it stands takes 63.4 minutes. Both are over the 60 minutes of CI, and both stand in `signoff/pending`. The startup deck at 0.75 ns would take off about 190 core-seconds, but it stops the cold start of the schematic at three row points (section Step study). The extracted netlist of the Rectifier v2 comparator in the Design review has 189 devices against 201, and that comparator does not yet meet its rows. The lever left is therefore the block itself, its device count and the schematic cold start at slow_0 and 3.0 V.
 
 ### Comparison with the decks of commit ab872d3
 
