@@ -804,6 +804,51 @@ moved. The limits are 0.85, 65 %, 5 % and 30 uA.
      - 1
      - 0.5
      - 0
+   * - v2_ordered_short_deeper
+     - extracted
+     - 0.857
+     - 79.9 %
+     - 13.4 %, slow_85 2.5 V
+     - 46.6 uA
+     - 1
+     - 13.5
+     - 0
+   * -
+     - schematic
+     - 0.876
+     - 85.8 %
+     - 4.56 %, typ_0 2.5 V
+     - 34.2 uA
+     - 1
+     - 40.5
+     - 1, typ_0 3.3 V
+   * - v2_four_rows_short_deeper
+     - extracted
+     - 0.849
+     - 77.2 %
+     - 18.9 %, slow_85 2.5 V
+     - 49.0 uA
+     - 1
+     - 14.5
+     - 0
+   * - v2_ordered_lower_trip
+     - extracted
+     - 0.859
+     - 80.4 %
+     - 15.2 %, typ_0 2.5 V
+     - 47.4 uA
+     - 1
+     - 31.7
+     - 0
+   * - v2_ordered_five
+     - extracted
+     - 0.843
+     - 74.3 %
+     - 28.0 %, typ_0 2.5 V
+     - 46.3 uA
+     - 1
+     - 18.9
+     - 0
 
 A run that did not end stopped with "timestep too small" and gave no figures, and its point is left
 out of the worst figures of its line. The run of v2_pair_left at slow_0 and 3.3 V failed its
@@ -840,8 +885,24 @@ enable XMN9 still has its gate at ``vss`` while disarmed and its source on ``ax`
 the turn-on input below ``vss``. Every run above counted one turn-on per cycle, including the
 schematic runs that opened near the peak of the current.
 
+The last four sets run on changed floorplans of the comparator, which the schematic does not see,
+so the schematic line of v2_ordered_short_deeper is that of v2_short_deeper. The patch
+``study/rectifier_v2_rows.patch`` orders both device rows so that the tracks of ``hx``, ``out``
+and the latch are short. The order was found by swapping devices in the generator's channel
+plan to shorten the track lengths weighted towards ``hx``, ``hxb`` and ``out``, which fell from
+366 to 282 um. On the extracted netlist at typ_85 and 3.0 V it took the wiring of ``out`` from
+16.3 to 11.6 fF, of ``arm`` from 22.5 to 17.6 fF and of ``hx`` from 29.9 to 27.1 fF, and the
+worst reverse charge from 20.0 to 13.4 %. VCR then meets its row at every point, and the reverse
+charge misses it at 9 points, at slow_85 with 10.7 to 13.4 %, at typ_85 with 5.3 to 6.1 %, at
+slow_0 with 2.5 and 3.3 V and at fast_0 with 2.5 V. The patch ``study/rectifier_v2_load_row.patch``
+moves the load, the reference and the PMOS of the ``hx`` inverter into a row of their own above
+the pair. It cut the wiring of ``hx`` to 22.8 fF but raised that of ``hxb`` from 13.8 to 27.6 fF,
+which now climbs two channels, and the reverse charge rose to 18.9 %, so it stays out. A lower
+trip point or one more step of the threshold on the ordered rows moved the worst point to typ_0
+and 2.5 V and made it worse.
+
 The size changes therefore move the delay between the two netlists without making it small on
-either. The next attempt has to change the circuit at ``hx``, its swing or its capacitance, so
+either, and the floorplan has so far taken off about a third of the worst reverse charge. The next attempt has to change the circuit at ``hx``, its swing or its capacitance, so
 that the turn-off delay is small on both netlists. Its logic has to be sized for the current as well. Until
 then Rectifier v1 stays the block, and the v2 comparator is kept as the patch with its size sets.
 

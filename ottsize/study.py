@@ -40,8 +40,9 @@ def load_sets(path=SETS):
                 raise StudyError(f"{path}: a set has no {key}")
         if entry["name"] in names:
             raise StudyError(f"{path}: set {entry['name']} is listed twice")
-        if "patch" in entry and (not isinstance(entry["patch"], str) or not (ROOT / entry["patch"]).is_file()):
-            raise StudyError(f"{path}: set {entry['name']}: patch {entry['patch']!r} is not a file of the project")
+        for patch in patches(entry):
+            if not isinstance(patch, str) or not (ROOT / patch).is_file():
+                raise StudyError(f"{path}: set {entry['name']}: patch {patch!r} is not a file of the project")
         names.add(entry["name"])
     return found
 
@@ -138,15 +139,22 @@ def copy_project(folder):
             shutil.copy2(source, target)
 
 
+def patches(entry):
+    """The patches of the views that a set names, one or a list, in the order they apply."""
+    found = entry.get("patch", [])
+    return found if isinstance(found, list) else [found]
+
+
 def apply_patch(entry, folder):
-    """Applies the set's patch of the views, if it names one, to the copy in folder."""
-    if "patch" not in entry:
-        return
-    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(ROOT / entry["patch"])], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "patch.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise StudyError(f"set {entry['name']}: {entry['patch']} does not apply; see {folder}/patch.log")
+    """Applies the set's patches of the views, if it names any, to the copy in folder."""
+    log = []
+    for patch in patches(entry):
+        result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(ROOT / patch)],
+                                cwd=folder, capture_output=True, text=True)
+        log.append(result.stdout + result.stderr)
+        (folder / "patch.log").write_text("".join(log))
+        if result.returncode != 0:
+            raise StudyError(f"set {entry['name']}: {patch} does not apply; see {folder}/patch.log")
 
 
 def run_set(entry, folder, cores):

@@ -143,17 +143,35 @@ def test_points_of_the_configuration():
 
 def test_v2_sets_apply_to_the_patched_copy(tmp_path):
     entries = study.load_sets(study.ROOT / "study/rectifier_v2_sets.toml")
-    study.copy_project(tmp_path / "copy")
-    study.apply_patch(entries[0], tmp_path / "copy")
-    text = (tmp_path / "copy" / study.SIZES).read_text()
-    assert "keeper_p" in text and "keeper_p" not in SIZES
+    copies = {}
     for entry in entries:
-        assert entry["patch"] == "study/rectifier_v2.patch"
+        assert study.patches(entry)[0] == "study/rectifier_v2.patch"
+        key = tuple(study.patches(entry))
+        if key not in copies:
+            copies[key] = tmp_path / f"copy{len(copies)}"
+            study.copy_project(copies[key])
+            study.apply_patch(entry, copies[key])
+        folder = copies[key]
+        text = (folder / study.SIZES).read_text()
+        assert "keeper_p" in text and "keeper_p" not in SIZES
         path = tmp_path / f"{entry['name']}.toml"
         path.write_text(study.changed(text, entry["changes"]))
         check = subprocess.run([sys.executable, "-c", f"from ottsize import sizes; sizes.load({str(path)!r})"],
-                               cwd=tmp_path / "copy", capture_output=True, text=True)
+                               cwd=folder, capture_output=True, text=True)
         assert check.returncode == 0, check.stderr
+    assert len(copies) > 1
+
+
+def test_patches_apply_in_their_order(tmp_path):
+    folder = tmp_path / "copy"
+    study.copy_project(folder)
+    entry = {"name": "both", "patch": ["study/rectifier_v2.patch", "study/rectifier_v2_rows.patch"]}
+    study.apply_patch(entry, folder)
+    assert "The order of both rows was chosen" in (folder / "ottsize/layout.py").read_text()
+    reversed_folder = tmp_path / "reversed"
+    study.copy_project(reversed_folder)
+    with pytest.raises(study.StudyError, match="rectifier_v2_rows.patch does not apply"):
+        study.apply_patch({"name": "reversed", "patch": entry["patch"][::-1]}, reversed_folder)
 
 
 def test_missing_patch_fails(tmp_path):
