@@ -59,6 +59,23 @@ def width(value):
     return f"{value:.4g}u"
 
 
+# the second inverter, the driver and the arm latch, which both kinds keep from Rectifier v1
+DRIVER = [
+    "XMP4 o2 o1 vcmp vcmp sg13_hv_pmos w=2u l=0.45u ng=1",
+    "XMN4 o2 o1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
+    "XMP5 gate o2 vcmp vcmp sg13_hv_pmos w=6u l=0.45u ng=2",
+    "XMN5 gate o2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1",
+]
+LATCH = [
+    "XMN12 armb in vss vss sg13_hv_nmos w=0.5u l=1u ng=1",
+    "XMN13 arm d vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
+    "XMP7 arm armb vcmp vcmp sg13_hv_pmos w=0.3u l=2u ng=1",
+    "XMN14 arm armb vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
+    "XMP8 armb arm vcmp vcmp sg13_hv_pmos w=0.3u l=2u ng=1",
+    "XMN15 armb arm vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
+]
+
+
 def comparator(entry):
     return {"replica": replica_comparator, "state": state_comparator}[entry["topology"]](entry)
 
@@ -88,19 +105,11 @@ def replica_comparator(entry):
         "XMN17 vss nh vss vss sg13_hv_nmos w=7u l=7u ng=1",
         "XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.3u l=0.45u ng=1",
         "XMN3 o1 out vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
-        "XMP4 o2 o1 vcmp vcmp sg13_hv_pmos w=2u l=0.45u ng=1",
-        "XMN4 o2 o1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
-        "XMP5 gate o2 vcmp vcmp sg13_hv_pmos w=6u l=0.45u ng=2",
-        "XMN5 gate o2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1",
+        *DRIVER,
         "XMP6 d o2 vcmp vcmp sg13_hv_pmos w=0.3u l=10u ng=1",
         "XMN10 d o2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
         "XMN11 vss d vss vss sg13_hv_nmos w=2u l=2u ng=1",
-        "XMN12 armb in vss vss sg13_hv_nmos w=0.5u l=1u ng=1",
-        "XMN13 arm d vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
-        "XMP7 arm armb vcmp vcmp sg13_hv_pmos w=0.3u l=2u ng=1",
-        "XMN14 arm armb vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
-        "XMP8 armb arm vcmp vcmp sg13_hv_pmos w=0.3u l=2u ng=1",
-        "XMN15 armb arm vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
+        *LATCH,
         "XMP9 out o1 vcmp vcmp sg13_hv_pmos w=0.3u l=1u ng=1",
         f"XMP10 r pb vcmp vcmp sg13_hv_pmos w={width(entry['replica_load'] * entry['replica_finger'])} l=1u "
         f"ng={entry['replica_load']}",
@@ -140,19 +149,11 @@ def state_comparator(entry):
         "XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.3u l=0.45u ng=1",
         "XMN3 o1 out vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
         "XMN28 o1 in vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
-        "XMP4 o2 o1 vcmp vcmp sg13_hv_pmos w=2u l=0.45u ng=1",
-        "XMN4 o2 o1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
-        "XMP5 gate o2 vcmp vcmp sg13_hv_pmos w=6u l=0.45u ng=2",
-        "XMN5 gate o2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1",
+        *DRIVER,
         f"XMP6 d o2 vcmp vcmp sg13_hv_pmos w=0.3u l={width(entry['timer_length'])} ng=1",
         "XMN10 d o2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
         f"XMN11 vss d vss vss sg13_hv_nmos w={width(cap['w'])} l={width(cap['l'])} ng=1",
-        "XMN12 armb in vss vss sg13_hv_nmos w=0.5u l=1u ng=1",
-        "XMN13 arm d vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
-        "XMP7 arm armb vcmp vcmp sg13_hv_pmos w=0.3u l=2u ng=1",
-        "XMN14 arm armb vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
-        "XMP8 armb arm vcmp vcmp sg13_hv_pmos w=0.3u l=2u ng=1",
-        "XMN15 armb arm vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
+        *LATCH,
         ".ends",
     ]
     return "\n".join(lines)
