@@ -849,6 +849,87 @@ moved. The limits are 0.85, 65 %, 5 % and 30 uA.
      - 1
      - 18.9
      - 0
+   * - v2_ordered_driver
+     - extracted
+     - 0.857
+     - 79.8 %
+     - 13.0 %, slow_85 2.5 V
+     - 47.6 uA
+     - 1
+     - 14.2
+     - 0
+   * - v2_ordered_release
+     - extracted
+     - 0.860
+     - 81.0 %
+     - 10.0 %, slow_85 2.5 V
+     - 47.2 uA
+     - 1
+     - 25.8
+     - 0
+   * -
+     - schematic
+     - 0.875
+     - 85.7 %
+     - 4.45 %, typ_0 2.5 V
+     - 35.4 uA
+     - 1
+     - 42.0
+     - 3, fast_0 2.5 and 3.0 V and slow_0 3.3 V
+   * - v2_ordered_first_inverter
+     - extracted
+     - 0.857
+     - 80.1 %
+     - 12.5 %, slow_85 2.5 V
+     - 46.9 uA
+     - 1
+     - 17.9
+     - 0
+   * - v2_ordered_release_wide
+     - extracted
+     - 0.861
+     - 81.1 %
+     - 9.76 %, typ_0 2.5 V
+     - 48.8 uA
+     - 1
+     - 16.7
+     - 0
+   * - v2_ordered_faster_chain
+     - extracted
+     - 0.859
+     - 51.3 %
+     - 52.2 %, fast_0 2.5 V
+     - 48.4 uA
+     - 2, fast_0 2.5 V
+     - 12.8
+     - 0
+   * - v2_ordered_release_trip
+     - extracted
+     - 0.862
+     - 79.1 %
+     - 21.3 %, slow_0 2.5 V
+     - 47.8 uA
+     - 1
+     - 27.0
+     - 0
+   * - v2_ordered_release_inverter
+     - extracted
+     - 0.860
+     - 81.0 %
+     - 9.50 %, slow_85 2.5 V
+     - 47.5 uA
+     - 1
+     - 11.0
+     - 0
+   * -
+     - schematic
+     - 0.876
+     - 85.7 %
+     - 3.10 %, typ_0 2.5 V
+     - 35.2 uA
+     - 1
+     - 42.4
+     - 1, typ_0 3.3 V
 
 A run that did not end stopped with "timestep too small" and gave no figures, and its point is left
 out of the worst figures of its line. The run of v2_pair_left at slow_0 and 3.3 V failed its
@@ -901,8 +982,20 @@ which now climbs two channels, and the reverse charge rose to 18.9 %, so it stay
 trip point or one more step of the threshold on the ordered rows moved the worst point to typ_0
 and 2.5 V and made it worse.
 
+On the ordered rows the turn-off path after ``hx`` was then made faster. A turn-off stack of 2 um
+devices in place of 1 um took the worst reverse charge from 13.4 to 10.0 %, and a 2 um NMOS in
+the first inverter on top of it to 9.50 %. That set, v2_ordered_release_inverter, meets VCR, PCE,
+the ripple and one conduction on its extracted netlist at every point. It misses the reverse
+charge only at slow_85, with 8.11 to 9.50 %, the ``vcmp`` current at 16 points, and the drive row
+at fast_0 and 2.5 V, where the amplitude loop left the input peak 5.5 % off target. On its schematic it
+meets VCR, PCE, the reverse charge and one conduction at the 17 points that ran, draws 35.2 uA,
+and its run at typ_0 and 3.3 V stopped. The 5 um NMOS driver added to these
+(v2_ordered_faster_chain) closed a switch twice in a cycle at fast_0 and 2.5 V on the extracted
+netlist, with a reverse charge of 52.2 %, the first double turn-on of any v2 set.
+
 The size changes therefore move the delay between the two netlists without making it small on
-either, and the floorplan has so far taken off about a third of the worst reverse charge. The next attempt has to change the circuit at ``hx``, its swing or its capacitance, so
+either, and the floorplan and the faster turn-off path have so far taken the worst reverse charge from
+20.0 to 9.50 %. The ``vcmp`` current stays 9 uA above Rectifier v1 and 17.5 uA above the limit. The next attempt has to change the circuit at ``hx``, its swing or its capacitance, so
 that the turn-off delay is small on both netlists. Its logic has to be sized for the current as well. Until
 then Rectifier v1 stays the block, and the v2 comparator is kept as the patch with its size sets.
 
