@@ -930,6 +930,24 @@ moved. The limits are 0.85, 65 %, 5 % and 30 uA.
      - 1
      - 42.4
      - 1, typ_0 3.3 V
+   * - v2_ordered_release_three
+     - extracted
+     - 0.861
+     - 81.2 %
+     - 8.45 %, slow_85 2.5 V
+     - 48.0 uA
+     - 1
+     - 11.1
+     - 0
+   * - v2_ordered_more_load
+     - extracted
+     - 0.843
+     - 75.2 %
+     - 25.9 %, fast_85 2.5 V
+     - 50.3 uA
+     - 1
+     - 48.6
+     - 0
 
 A run that did not end stopped with "timestep too small" and gave no figures, and its point is left
 out of the worst figures of its line. The run of v2_pair_left at slow_0 and 3.3 V failed its
@@ -991,11 +1009,15 @@ at fast_0 and 2.5 V, where the amplitude loop left the input peak 5.5 % off targ
 meets VCR, PCE, the reverse charge and one conduction at the 17 points that ran, draws 35.2 uA,
 and its run at typ_0 and 3.3 V stopped. The 5 um NMOS driver added to these
 (v2_ordered_faster_chain) closed a switch twice in a cycle at fast_0 and 2.5 V on the extracted
-netlist, with a reverse charge of 52.2 %, the first double turn-on of any v2 set.
+netlist, with a reverse charge of 52.2 %, the first double turn-on of any v2 set. A turn-off
+stack of 3 um devices (v2_ordered_release_three) took the worst point to 8.45 % and left the
+input peak off target at two points, the worst 5.8 % at typ_0 and 2.5 V. More load current at
+nearly the same threshold (v2_ordered_more_load) made the reverse charge worse at the fast
+corners.
 
 The size changes therefore move the delay between the two netlists without making it small on
 either, and the floorplan and the faster turn-off path have so far taken the worst reverse charge from
-20.0 to 9.50 %. The ``vcmp`` current stays 9 uA above Rectifier v1 and 17.5 uA above the limit. The next attempt has to change the circuit at ``hx``, its swing or its capacitance, so
+20.0 to 8.45 %. The ``vcmp`` current stays about 9 uA above Rectifier v1 and 18 uA above the limit. The next attempt has to change the circuit at ``hx``, its swing or its capacitance, so
 that the turn-off delay is small on both netlists. Its logic has to be sized for the current as well. Until
 then Rectifier v1 stays the block, and the v2 comparator is kept as the patch with its size sets.
 
