@@ -89,7 +89,9 @@ The longest schematic run is the cold start at slow_0 and 3.0 V, 90.9 s, which o
 | the plan's full count on this machine | 4,216 |
 | at twice the core-seconds, on 2 cores | 4,216 s |
 
-The 6 model runs are not built yet and are counted at their 60 s cap. The three layout faults rebuild their copy in about 3 s and run DRC, LVS and extraction in about 15 s, about 55 core-seconds in all. At twice the measured core-seconds the plan's full count takes 70.3 minutes on 2 cores with both cores busy all the time, and `.ci/run` as it stands takes 63.4 minutes. Both are over the 60 minutes of CI, and both stand in `signoff/pending`. The startup deck at 0.75 ns would take off about 190 core-seconds, but it stops the cold start of the schematic at three row points (section Step study). The extracted netlist of the Rectifier v2 comparator in the Design review has 189 devices against 201, and that comparator does not yet meet its rows. The lever left is therefore the block itself, its device count and the schematic cold start at slow_0 and 3.0 V.
+The 6 model runs are not built yet and are counted at their 60 s cap. The three layout faults rebuild their copy in about 3 s and run DRC, LVS and extraction in about 15 s, about 55 core-seconds in all. At twice the measured core-seconds the plan's full count takes 70.3 minutes on 2 cores with both cores busy all the time, and `.ci/run` as it stands takes 63.4 minutes. Both are over the 60 minutes of CI, and both stand in `signoff/pending`.
+
+A second clean-clone run, of commit 87f8fe1 about an hour later on the same machine with the same benches, block and unit tests, took 639 s and 3,422 core-seconds. Its spec check's steady runs took 1,615 core-seconds, its startup runs 562, the faults check 704 and the schematic acceptance 391. At twice its core-seconds `.ci/run` takes 57.0 minutes and the plan's full count 63.9 minutes. The two runs differ by 11 % with nothing changed in what they run, so a projection within a tenth of the 60 minutes is not decided by one run, and the row stays open on the larger figure. The startup deck at 0.75 ns would take off about 190 core-seconds, but it stops the cold start of the schematic at three row points (section Step study). The extracted netlist of the Rectifier v2 comparator in the Design review has 189 devices against 201, and that comparator does not yet meet its rows. The lever left is therefore the block itself, its device count and the schematic cold start at slow_0 and 3.0 V.
 
 ### Comparison with the decks of commit ab872d3
 
