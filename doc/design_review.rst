@@ -1015,8 +1015,8 @@ input peak off target at two points, the worst 5.8 % at typ_0 and 2.5 V. More lo
 nearly the same threshold (v2_ordered_more_load) made the reverse charge worse at the fast
 corners.
 
-The size changes therefore move the delay between the two netlists without making it small on
-either, and the floorplan and the faster turn-off path have so far taken the worst reverse charge from
+The size changes therefore trade an early opening on the schematic against a late one on the
+extracted netlist, and the floorplan and the faster turn-off path have so far taken the worst reverse charge from
 20.0 to 8.45 %. The ``vcmp`` current stays about 9 uA above Rectifier v1 and 18 uA above the limit. The next attempt has to change the circuit at ``hx``, its swing or its capacitance, so
 that the turn-off delay is small on both netlists. Its logic has to be sized for the current as well. Until
 then Rectifier v1 stays the block, and the v2 comparator is kept as the patch with its size sets.

@@ -163,7 +163,7 @@ def run_set(entry, folder, cores):
     path = folder / SIZES
     path.write_text(changed(path.read_text(), entry["changes"]))
     # a patched copy reads its sizes file with its own instance map, in make views
-    if "patch" not in entry:
+    if not patches(entry):
         sizes.load(path)
     environment = dict(os.environ)
     for command in (["make", "views"],
