@@ -1104,3 +1104,51 @@ caught it in the same way, with a reverse charge of 61.3 to 79.8 %. In both runs
 switch kept PCE at 71.6 % or more, least at slow_85 and 2.5 V, where VCR is 0.754 and 0.755, so
 ``switch_width_pce`` stays in ``signoff/pending``. The Run-time budget gives both copies on both
 benches at every row point.
+
+Turn-off stage with a small swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rule 5 asks for a turn-off stage whose swinging node is small and held near the trip point of the
+next stage. A first such stage is the ``stage`` topology of ``ottsize.comparator_study``. Its input
+XMN2 drives the source ``m`` of the cascode XMN40, whose drain ``hx`` carries the load XMP2 and the
+follower XMN41. The follower draws at most ``clamp`` mirror units from ``vcmp`` through XMP40, so
+the input current above the trip current is capped at that multiple and the rest collapses ``hx``.
+The next inverter is starved to ``starve`` units through XMP41, and the boost PMOS XMP44 unstarves
+it while the comparator is armed, so that ``hxb`` rises fast at the start of a conduction and falls
+on a low trip at its end. The disarmed turn-on input is held off by XMN42, which clamps ``ax`` to
+``vss``, in place of the gate of XMN9 at ``vss``. None of these sets is drawn, so each ran on the
+schematic alone, and each also ran with lumped wiring capacitors on its inner nodes, the switch
+gate and the two references as a stand-in for a layout. That copy is not an extracted netlist.
+
+The three sets are ``stage_starved``, ``stage_boosted`` and ``stage_wide_cascode`` of the
+comparator sets file, run with
+``python3 -m ottsize.comparator_study stage_starved stage_boosted stage_wide_cascode
+stage_starved_wired stage_boosted_wired stage_wide_cascode_wired -j 8`` on 2026-12-24. Before them,
+steady runs of about twenty variants at four to six row points, made with a script outside the
+repository, showed the following.
+
+* With the cascode's gate on ``nh``, the node ``m`` still swings about 0.6 V, from about 0.7 V at
+  rest to about -0.1 V in a deep conduction. At the end of a conduction the load recharges ``m``
+  through the cascode, and with 20 fF on ``m`` this took about 3.6 ns at slow_85 and 2.5 V.
+* With the cascode's gate on ``nr``, ``m`` stays near 0 V, but the input falls out of saturation and
+  the input current never exceeds the load, so the timer opened every switch.
+* A starved inverter rests without current at both ends, but its output rises on a few microamperes.
+  With 8 to 10 fF on ``hxb`` it did not reach the arm clear within the conduction at slow_85 and
+  2.5 V, and the timer opened the switch, with 45 to 83 % reverse charge.
+* The boost PMOS made the arming fast, but the starved trip stayed about 0.4 V above the clamp level
+  of ``hx``, so the end of the conduction still waited for the load to lift ``hx`` through that swing.
+* The wiring copies missed the reverse charge at slow_85 and 2.5 V in every set tried, and their
+  turn-on lag grew from about -0.3 ns to about 1.5 ns at slow_85 and fast_85, with the capacitance
+  on ``out``, ``o1``, ``o2`` and the gate.
+
+The stage's delay follows C x dV / I. The deck ``tests/cases/turn_off_stage.sp`` drives the stage of
+``stage_starved`` alone with 100 fF on ``hx``, and ``python3 -m ottsize.turn_off`` compares its delay
+with the capacitance times the swing from the clamp level to the trip over the load current. At
+typ_85 and 2.5 V the deck measured 9.20 ns against 9.18 ns by hand, from 0.456 V to 0.843 V on
+4.22 uA. ``tests/test_turn_off.py`` holds this and fails when the hand figure is given half the
+current.
+
+No set of the new stage meets the reverse charge on the wiring copy, and none is drawn, so
+Rectifier v1 stays the block. The delay split, the six-line budget and the agreement of the two
+netlists within 1 ns are not measured for the new stage yet, and the adaptive correction of rule 5
+is not built.

@@ -21,7 +21,11 @@ KEYS = {
                 "replica_finger", "replica_input", "release"),
     "state": ("name", "about", "topology", "load", "load_finger", "pair_unit", "input", "turn_on", "timer_length",
               "timer_cap"),
+    "stage": ("name", "about", "topology", "load", "pair_unit", "input", "cascode", "clamp", "follower", "starve",
+              "boost", "inverter_p", "inverter_n", "turn_on", "timer_length", "timer_cap"),
 }
+# the bias nodes that a cascode of the stage topology may take as its gate
+CASCODE_GATES = ("nh", "nr")
 # a run that the solver holds at tiny steps is stopped here and counted, as a hung run would stop CI
 TIMEOUT = 300
 
@@ -49,6 +53,12 @@ def load_sets(path=SETS):
             raise StudyError(f"{path}: set {entry.get('name')} has no {', '.join(missing)}")
         if entry["topology"] == "replica" and entry["release"] not in ("inverter", "pmos"):
             raise StudyError(f"{path}: set {entry['name']}: release is inverter or pmos")
+        if entry["topology"] == "stage" and entry["cascode"].get("gate") not in CASCODE_GATES:
+            raise StudyError(f"{path}: set {entry['name']}: the cascode gate is {' or '.join(CASCODE_GATES)}")
+        wiring = entry.get("wiring", {})
+        if not isinstance(wiring, dict) or not all(isinstance(value, (int, float)) and value > 0
+                                                   for value in wiring.values()):
+            raise StudyError(f"{path}: set {entry.get('name')}: wiring maps nodes to capacitances in fF above 0")
         if entry["name"] in names:
             raise StudyError(f"{path}: set {entry['name']} is listed twice")
         names.add(entry["name"])
@@ -77,7 +87,9 @@ LATCH = [
 
 
 def comparator(entry):
-    return {"replica": replica_comparator, "state": state_comparator}[entry["topology"]](entry)
+    text = {"replica": replica_comparator, "state": state_comparator, "stage": stage_comparator}[entry["topology"]](entry)
+    wiring = [f"Cwire_{node} {node} vss {value}f" for node, value in entry.get("wiring", {}).items()]
+    return text.replace("\n.ends", "".join("\n" + line for line in wiring) + "\n.ends")
 
 
 def replica_comparator(entry):
@@ -139,6 +151,55 @@ def state_comparator(entry):
         "XMN26 hxb hx vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
         f"XMN7 ax nh in vss sg13_hv_nmos w={width(entry['turn_on'])} l=1u ng=1",
         "XMN9 out arm ax vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMP9 out o1 vcmp vcmp sg13_hv_pmos w=0.3u l=1u ng=1",
+        "XMN21 out hxb w1 vss sg13_hv_nmos w=0.3u l=1u ng=1",
+        "XMN30 w1 o1 vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
+        "XMP12 u hxb vcmp vcmp sg13_hv_pmos w=1u l=0.45u ng=1",
+        "XMP13 out arm u vcmp sg13_hv_pmos w=1u l=0.45u ng=1",
+        "XMN20 arm hxb v1 vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMN22 v1 gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.3u l=0.45u ng=1",
+        "XMN3 o1 out vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMN28 o1 in vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
+        *DRIVER,
+        f"XMP6 d o2 vcmp vcmp sg13_hv_pmos w=0.3u l={width(entry['timer_length'])} ng=1",
+        "XMN10 d o2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
+        f"XMN11 vss d vss vss sg13_hv_nmos w={width(cap['w'])} l={width(cap['l'])} ng=1",
+        *LATCH,
+        ".ends",
+    ]
+    return "\n".join(lines)
+
+
+def stage_comparator(entry):
+    """rect_cmp whose turn-off input drives the low-impedance source m of a cascode. The cascode's drain
+    hx carries the load current and a follower that holds it near the trip point of the next stage, fed
+    from a capped source. The next stage is an inverter whose PMOS is starved while the turn-off is armed
+    and helped by a boost PMOS before, so that hxb rises fast at the start of a conduction and falls on a
+    low trip at its end. The disarmed turn-on input is held off by clamping ax to vss."""
+    unit, cascode, follower = entry["pair_unit"], entry["cascode"], entry["follower"]
+    inverter_p, inverter_n, cap = entry["inverter_p"], entry["inverter_n"], entry["timer_cap"]
+    starve, boost = entry["starve"], entry["boost"]
+    inverter_source = "s" if starve else "vcmp"
+    lines = [
+        ".subckt rect_cmp in vcmp pb gate vss",
+        "XMP1 nh pb vcmp vcmp sg13_hv_pmos w=0.7u l=1u ng=1",
+        "XMN6 nh nh nr vss sg13_hv_nmos w=2u l=1u ng=1",
+        f"XMN1 nr nr vss vss sg13_hv_nmos w={width(unit)} l=1u ng=1",
+        "XMN16 vss nr vss vss sg13_hv_nmos w=14u l=10u ng=2",
+        "XMN17 vss nh vss vss sg13_hv_nmos w=7u l=7u ng=1",
+        f"XMN2 m nr in vss sg13_hv_nmos w={width(unit * entry['input'])} l=1u ng={entry['input']}",
+        f"XMN40 hx {cascode['gate']} m vss sg13_hv_nmos w={width(cascode['w'])} l={width(cascode['l'])} ng=1",
+        f"XMP2 hx pb vcmp vcmp sg13_hv_pmos w={width(0.7 * entry['load'])} l=1u ng={entry['load']}",
+        f"XMP40 k pb vcmp vcmp sg13_hv_pmos w={width(0.7 * entry['clamp'])} l=1u ng={entry['clamp']}",
+        f"XMN41 k nh hx vss sg13_hv_nmos w={width(follower['w'])} l={width(follower['l'])} ng=1",
+        *([f"XMP41 s pb vcmp vcmp sg13_hv_pmos w={width(0.7 * starve)} l=1u ng={starve}"] if starve else []),
+        *([f"XMP44 {inverter_source} armb vcmp vcmp sg13_hv_pmos w={width(boost)} l=0.45u ng=1"] if boost else []),
+        f"XMP16 hxb hx {inverter_source} vcmp sg13_hv_pmos w={width(inverter_p['w'])} l={width(inverter_p['l'])} ng=1",
+        f"XMN26 hxb hx vss vss sg13_hv_nmos w={width(inverter_n['w'])} l={width(inverter_n['l'])} ng=1",
+        f"XMN7 ax nh in vss sg13_hv_nmos w={width(entry['turn_on'])} l=1u ng=1",
+        "XMN9 out arm ax vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        "XMN42 ax armb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
         "XMP9 out o1 vcmp vcmp sg13_hv_pmos w=0.3u l=1u ng=1",
         "XMN21 out hxb w1 vss sg13_hv_nmos w=0.3u l=1u ng=1",
         "XMN30 w1 o1 vss vss sg13_hv_nmos w=0.3u l=1u ng=1",

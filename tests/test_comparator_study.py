@@ -51,7 +51,8 @@ def test_committed_sets_build_their_comparator():
         assert f"ng={entry['load']}" in next(line for line in body.splitlines() if line.startswith("XMP2 "))
         assert "XMP9 out o1 vcmp" in body
         assert ("XMN18 r nr in" in body) == (entry["topology"] == "replica")
-        assert ("XMN20 arm hxb v1" in body) == (entry["topology"] == "state")
+        assert ("XMN20 arm hxb v1" in body) == (entry["topology"] in ("state", "stage"))
+        assert ("XMN40 hx " in body) == (entry["topology"] == "stage")
         assert " m=" not in body
         assert text.count(".subckt rect_cmp ") == 1
 
@@ -87,3 +88,29 @@ def test_base_without_the_comparator_fails(tmp_path):
 def test_unknown_set_name_fails(capsys):
     assert comparator_study.main(["nosuchset", "--out", "/nonexistent/never"]) == 1
     assert "no set named nosuchset" in capsys.readouterr().err
+
+
+def test_stage_set_with_an_unknown_cascode_gate_fails(tmp_path):
+    text = (comparator_study.SETS.read_text().split("\n[[set]]")[0] + "\n[[set]]" +
+            [part for part in comparator_study.SETS.read_text().split("\n[[set]]") if 'name = "stage_starved"' in part][0])
+    path = tmp_path / "sets.toml"
+    path.write_text(text.replace('gate = "nh"', 'gate = "pb"'))
+    with pytest.raises(StudyError, match="cascode gate"):
+        load_sets(path)
+
+
+def test_stage_set_with_a_negative_wiring_capacitance_fails(tmp_path):
+    text = (comparator_study.SETS.read_text().split("\n[[set]]")[0] + "\n[[set]]" +
+            [part for part in comparator_study.SETS.read_text().split("\n[[set]]") if 'name = "stage_starved_wired"' in part][0])
+    path = tmp_path / "sets.toml"
+    path.write_text(text.replace("hx = 5,", "hx = -5,"))
+    with pytest.raises(StudyError, match="wiring"):
+        load_sets(path)
+
+
+def test_wired_set_adds_its_capacitors_inside_the_comparator():
+    entry = next(entry for entry in load_sets() if entry["name"] == "stage_starved_wired")
+    text = netlist(entry)
+    body = text[text.index(".subckt rect_cmp"):text.index(".ends", text.index(".subckt rect_cmp"))]
+    assert "Cwire_hx hx vss 5f" in body
+    assert "Cwire_gate gate vss 30f" in body
