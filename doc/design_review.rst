@@ -1123,9 +1123,68 @@ gate and the two references as a stand-in for a layout. That copy is not an extr
 The three sets are ``stage_starved``, ``stage_boosted`` and ``stage_wide_cascode`` of the
 comparator sets file, run with
 ``python3 -m ottsize.comparator_study stage_starved stage_boosted stage_wide_cascode
-stage_starved_wired stage_boosted_wired stage_wide_cascode_wired -j 8`` on 2026-12-24. Before them,
-steady runs of about twenty variants at four to six row points, made with a script outside the
-repository, showed the following.
+stage_starved_wired stage_boosted_wired stage_wide_cascode_wired -j 8`` on 2026-12-24. The table
+gives the worst figure of each over the 18 row points and where it lies. Runs that the solver held
+past the 300 s limit are left out and counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - VCR
+     - PCE %
+     - Reverse charge %
+     - vcmp uA
+     - turn_ons
+     - Runs stopped
+   * - stage_starved
+     - 0.876 at slow_85 2.5
+     - 86.5 at slow_85 2.5
+     - 5.24 at slow_0 2.5
+     - 26.3 at fast_0 3.3
+     - 1
+     - none
+   * - stage_boosted
+     - 0.867 at slow_85 2.5
+     - 55.8 at fast_0 3.0
+     - 68.5 at fast_0 3.0
+     - 33.5 at fast_0 3.3
+     - 2 at fast_0 3.0
+     - typ_0 2.5, fast_0 2.5
+   * - stage_wide_cascode
+     - 0.872 at slow_85 2.5
+     - 39.2 at typ_0 3.3
+     - 93.3 at typ_0 3.3
+     - 29.1 at fast_0 3.3
+     - 2 at typ_0 3.3
+     - slow_0 3.0
+   * - stage_starved_wired
+     - 0.832 at slow_85 2.5
+     - 73.4 at typ_85 2.5
+     - 32.2 at typ_85 2.5
+     - 32.7 at fast_85 3.3
+     - 1
+     - typ_0 2.5
+   * - stage_boosted_wired
+     - 0.836 at slow_85 2.5
+     - 71.0 at slow_85 2.5
+     - 37.2 at slow_85 3.3
+     - 37.0 at fast_85 3.3
+     - 1
+     - typ_0 3.3
+   * - stage_wide_cascode_wired
+     - 0.852 at slow_85 2.5
+     - 77.7 at slow_85 2.5
+     - 22.8 at slow_85 2.5
+     - 36.3 at fast_0 3.3
+     - 1
+     - none
+
+``stage_starved`` comes closest on the schematic and misses only the reverse charge, by 0.24 at
+slow_0 and 2.5 V, while it opens with up to 83 % of the peak current still flowing. Each wiring copy
+misses the reverse charge by far and the ``vcmp`` current. Before these runs, steady runs of about
+twenty variants at four to six row points, made with a script outside the repository, showed the
+following.
 
 * With the cascode's gate on ``nh``, the node ``m`` still swings about 0.6 V, from about 0.7 V at
   rest to about -0.1 V in a deep conduction. At the end of a conduction the load recharges ``m``

@@ -132,25 +132,22 @@ def replica_comparator(entry):
     return "\n".join(lines)
 
 
-def state_comparator(entry):
-    """rect_cmp whose turn-off input drives its own node hx. The arm latch is reset once hx has fallen
-    with the switch on, after which the keeper holds out low until hx rises again and the PMOS stack
-    pulls out high. The open state is held by XMP9, and XMN28 holds it while the terminal is high."""
-    load, finger, unit, count = entry["load"], entry["load_finger"], entry["pair_unit"], entry["input"]
-    cap = entry["timer_cap"]
-    lines = [
-        ".subckt rect_cmp in vcmp pb gate vss",
+def references(unit):
+    """nh and nr with their capacitors, which the state and stage kinds share."""
+    return [
         "XMP1 nh pb vcmp vcmp sg13_hv_pmos w=0.7u l=1u ng=1",
         "XMN6 nh nh nr vss sg13_hv_nmos w=2u l=1u ng=1",
         f"XMN1 nr nr vss vss sg13_hv_nmos w={width(unit)} l=1u ng=1",
         "XMN16 vss nr vss vss sg13_hv_nmos w=14u l=10u ng=2",
         "XMN17 vss nh vss vss sg13_hv_nmos w=7u l=7u ng=1",
-        f"XMP2 hx pb vcmp vcmp sg13_hv_pmos w={width(load * finger)} l=1u ng={load}",
-        f"XMN2 hx nr in vss sg13_hv_nmos w={width(unit * count)} l=1u ng={count}",
-        "XMP16 hxb hx vcmp vcmp sg13_hv_pmos w=0.5u l=0.45u ng=1",
-        "XMN26 hxb hx vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
-        f"XMN7 ax nh in vss sg13_hv_nmos w={width(entry['turn_on'])} l=1u ng=1",
-        "XMN9 out arm ax vss sg13_hv_nmos w=1u l=0.45u ng=1",
+    ]
+
+
+def state_logic(entry):
+    """Keeper, release, arm clear, first inverter, open hold, driver, timer and arm latch that the state
+    and stage kinds share."""
+    cap = entry["timer_cap"]
+    return [
         "XMP9 out o1 vcmp vcmp sg13_hv_pmos w=0.3u l=1u ng=1",
         "XMN21 out hxb w1 vss sg13_hv_nmos w=0.3u l=1u ng=1",
         "XMN30 w1 o1 vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
@@ -166,6 +163,24 @@ def state_comparator(entry):
         "XMN10 d o2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
         f"XMN11 vss d vss vss sg13_hv_nmos w={width(cap['w'])} l={width(cap['l'])} ng=1",
         *LATCH,
+    ]
+
+
+def state_comparator(entry):
+    """rect_cmp whose turn-off input drives its own node hx. The arm latch is reset once hx has fallen
+    with the switch on, after which the keeper holds out low until hx rises again and the PMOS stack
+    pulls out high. The open state is held by XMP9, and XMN28 holds it while the terminal is high."""
+    load, finger, unit, count = entry["load"], entry["load_finger"], entry["pair_unit"], entry["input"]
+    lines = [
+        ".subckt rect_cmp in vcmp pb gate vss",
+        *references(unit),
+        f"XMP2 hx pb vcmp vcmp sg13_hv_pmos w={width(load * finger)} l=1u ng={load}",
+        f"XMN2 hx nr in vss sg13_hv_nmos w={width(unit * count)} l=1u ng={count}",
+        "XMP16 hxb hx vcmp vcmp sg13_hv_pmos w=0.5u l=0.45u ng=1",
+        "XMN26 hxb hx vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
+        f"XMN7 ax nh in vss sg13_hv_nmos w={width(entry['turn_on'])} l=1u ng=1",
+        "XMN9 out arm ax vss sg13_hv_nmos w=1u l=0.45u ng=1",
+        *state_logic(entry),
         ".ends",
     ]
     return "\n".join(lines)
@@ -178,16 +193,12 @@ def stage_comparator(entry):
     and helped by a boost PMOS before, so that hxb rises fast at the start of a conduction and falls on a
     low trip at its end. The disarmed turn-on input is held off by clamping ax to vss."""
     unit, cascode, follower = entry["pair_unit"], entry["cascode"], entry["follower"]
-    inverter_p, inverter_n, cap = entry["inverter_p"], entry["inverter_n"], entry["timer_cap"]
+    inverter_p, inverter_n = entry["inverter_p"], entry["inverter_n"]
     starve, boost = entry["starve"], entry["boost"]
     inverter_source = "s" if starve else "vcmp"
     lines = [
         ".subckt rect_cmp in vcmp pb gate vss",
-        "XMP1 nh pb vcmp vcmp sg13_hv_pmos w=0.7u l=1u ng=1",
-        "XMN6 nh nh nr vss sg13_hv_nmos w=2u l=1u ng=1",
-        f"XMN1 nr nr vss vss sg13_hv_nmos w={width(unit)} l=1u ng=1",
-        "XMN16 vss nr vss vss sg13_hv_nmos w=14u l=10u ng=2",
-        "XMN17 vss nh vss vss sg13_hv_nmos w=7u l=7u ng=1",
+        *references(unit),
         f"XMN2 m nr in vss sg13_hv_nmos w={width(unit * entry['input'])} l=1u ng={entry['input']}",
         f"XMN40 hx {cascode['gate']} m vss sg13_hv_nmos w={width(cascode['w'])} l={width(cascode['l'])} ng=1",
         f"XMP2 hx pb vcmp vcmp sg13_hv_pmos w={width(0.7 * entry['load'])} l=1u ng={entry['load']}",
@@ -200,21 +211,7 @@ def stage_comparator(entry):
         f"XMN7 ax nh in vss sg13_hv_nmos w={width(entry['turn_on'])} l=1u ng=1",
         "XMN9 out arm ax vss sg13_hv_nmos w=1u l=0.45u ng=1",
         "XMN42 ax armb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
-        "XMP9 out o1 vcmp vcmp sg13_hv_pmos w=0.3u l=1u ng=1",
-        "XMN21 out hxb w1 vss sg13_hv_nmos w=0.3u l=1u ng=1",
-        "XMN30 w1 o1 vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
-        "XMP12 u hxb vcmp vcmp sg13_hv_pmos w=1u l=0.45u ng=1",
-        "XMP13 out arm u vcmp sg13_hv_pmos w=1u l=0.45u ng=1",
-        "XMN20 arm hxb v1 vss sg13_hv_nmos w=1u l=0.45u ng=1",
-        "XMN22 v1 gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
-        "XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.3u l=0.45u ng=1",
-        "XMN3 o1 out vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
-        "XMN28 o1 in vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
-        *DRIVER,
-        f"XMP6 d o2 vcmp vcmp sg13_hv_pmos w=0.3u l={width(entry['timer_length'])} ng=1",
-        "XMN10 d o2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
-        f"XMN11 vss d vss vss sg13_hv_nmos w={width(cap['w'])} l={width(cap['l'])} ng=1",
-        *LATCH,
+        *state_logic(entry),
         ".ends",
     ]
     return "\n".join(lines)

@@ -90,22 +90,23 @@ def test_unknown_set_name_fails(capsys):
     assert "no set named nosuchset" in capsys.readouterr().err
 
 
-def test_stage_set_with_an_unknown_cascode_gate_fails(tmp_path):
-    text = (comparator_study.SETS.read_text().split("\n[[set]]")[0] + "\n[[set]]" +
-            [part for part in comparator_study.SETS.read_text().split("\n[[set]]") if 'name = "stage_starved"' in part][0])
+def one_set(tmp_path, name, old, new):
+    text = comparator_study.SETS.read_text()
+    parts = text.split("\n[[set]]")
+    chosen = next(part for part in parts if f'name = "{name}"\n' in part)
     path = tmp_path / "sets.toml"
-    path.write_text(text.replace('gate = "nh"', 'gate = "pb"'))
+    path.write_text(parts[0] + "\n[[set]]" + chosen.replace(old, new))
+    return path
+
+
+def test_stage_set_with_an_unknown_cascode_gate_fails(tmp_path):
     with pytest.raises(StudyError, match="cascode gate"):
-        load_sets(path)
+        load_sets(one_set(tmp_path, "stage_starved", 'gate = "nh"', 'gate = "pb"'))
 
 
 def test_stage_set_with_a_negative_wiring_capacitance_fails(tmp_path):
-    text = (comparator_study.SETS.read_text().split("\n[[set]]")[0] + "\n[[set]]" +
-            [part for part in comparator_study.SETS.read_text().split("\n[[set]]") if 'name = "stage_starved_wired"' in part][0])
-    path = tmp_path / "sets.toml"
-    path.write_text(text.replace("hx = 5,", "hx = -5,"))
     with pytest.raises(StudyError, match="wiring"):
-        load_sets(path)
+        load_sets(one_set(tmp_path, "stage_starved_wired", "hx = 5,", "hx = -5,"))
 
 
 def test_wired_set_adds_its_capacitors_inside_the_comparator():
