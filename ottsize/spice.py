@@ -89,8 +89,9 @@ def batch(folder, name, text, timeout):
 
 
 def run(deck, cells, limits, corner_name, vdd, folder, timeout=1800):
-    """Runs a bench deck the way the sign-off does, on one thread, and returns its printed figures."""
+    """Runs a bench deck the way the sign-off does, on one thread, and returns its printed figures. A
+    deck that holds its own circuit takes no cells file."""
     body = Path(deck).read_text().split("\n", 1)[1]
-    netlist = Path(cells).read_text()
+    netlist = Path(cells).read_text() if cells is not None else ""
     text = "\n".join([header(corner(limits, corner_name), vdd), netlist, body])
     return figures(batch(folder, "run.sp", text, timeout))

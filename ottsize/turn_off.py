@@ -41,9 +41,7 @@ def compare(figures, factor=FACTOR):
 
 
 def run(folder, deck=DECK, corner="typ_85", vdd=2.5, timeout=300):
-    body = Path(deck).read_text().split("\n", 1)[1]
-    text = "\n".join([spice.header(spice.corner(LIMITS, corner), vdd), body])
-    return spice.figures(spice.batch(folder, "run.sp", text, timeout))
+    return spice.run(deck, None, LIMITS, corner, vdd, folder, timeout)
 
 
 def main(argv=None):
