@@ -235,6 +235,59 @@ acceptance in CI and the margin reader.
        netlist only.
      - ``tests/test_margins.py`` and the schematic acceptance in ``.ci/run``.
 
+Findings of the turn-off stage review
+-------------------------------------
+
+The plan was reviewed a fourth time after twenty-five size sets of the state-armed comparator
+missed the reverse charge on the extracted netlist. Rule 5 of the block gained the turn-off stage
+with a small swing, its delay split and six-line budget, and the adaptive correction as a
+fallback. The failing cases are those of the Design review of the rectifier plan, section Review
+of the turn-off stage. The runs named here are those of the section Drawn turn-off stage below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 36 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 16
+     - A gain stage that swings about 25 fF by 1 V on a limited current cannot make the 3 ns at
+       slow_85 and 2.5 V within the ``vcmp`` budget.
+     - high
+     - The drawn stage rests without current in its gain stage and measures its split and its six
+       lines on both netlists. Its gain stage takes 5.15 ns at slow_85 and 2.5 V on the extracted
+       netlist, so the 3 ns is missed, and the positive feedback on ``hxb`` that was tried on the
+       schematic with lumped wiring did not shorten it.
+     - ``python3 -m ottsize.delay`` and ``python3 -m ottsize.supply`` with
+       ``tests/test_delay.py`` and ``tests/test_supply.py``. The reverse charge and ``vcmp``
+       current stand in ``signoff/pending`` under ``ottsize:rule:turn_off_both_netlists``.
+   * - 17
+     - The node that the input pulls down must pass an input current many times its trip current,
+       and a clamp fed from ``vcmp`` without a cap costs 17 to 21 uA.
+     - high
+     - The follower XMN41 is fed by XMP40 of ``clamp_units`` mirror units, 12 in the drawn sets,
+       so the current above the trip is capped at 12 units and the rest collapses ``hx``. Its line
+       of the budget is 0.31 uA at fast_85 and 3.3 V and 1.18 uA at slow_85 and 2.5 V on the
+       extracted netlist.
+     - The line ``input above the trip`` of ``python3 -m ottsize.supply`` and its case in
+       ``tests/test_supply.py``.
+   * - 18
+     - An adaptive correction that steps the threshold deeper after each late opening can lock
+       below the least voltage that the terminal reaches.
+     - medium
+     - The correction is not built. It is the next step of rule 5, since three drawn size sets of
+       the stage leave the two netlists more than 1 ns apart.
+     - Not covered yet. The item stands in ``signoff/pending`` under
+       ``ottsize:rule:turn_off_both_netlists``.
+   * - 19
+     - The steady bench cannot show that a correction of one step per cycle has settled.
+     - medium
+     - As for finding 18, the correction and the printing of its state are not built.
+     - Not covered yet, as for finding 18.
+
 Findings of the design work
 ---------------------------
 
@@ -1207,7 +1260,344 @@ typ_85 and 2.5 V the deck measured 9.20 ns against 9.18 ns by hand, from 0.456 V
 4.22 uA. ``tests/test_turn_off.py`` holds this and fails when the hand figure is given half the
 current.
 
-No set of the new stage meets the reverse charge on the wiring copy, and none is drawn, so
-Rectifier v1 stays the block. The delay split, the six-line budget and the agreement of the two
-netlists within 1 ns are not measured for the new stage yet, and the adaptive correction of rule 5
-is not built.
+No set of these three meets the reverse charge on the wiring copy. The next section draws a later
+set of the stage and runs it on its extracted netlist.
+
+Drawn turn-off stage
+~~~~~~~~~~~~~~~~~~~~
+
+The stage was drawn with a tracking trip. The follower XMN41 is 2 x 1 um with its gate on ``nh``,
+so that during a conduction it holds ``hx`` near ``nr``, and the hx inverter's NMOS XMN26 is 1 x 0.5
+um, of the same W/L as the diode XMN1, against one starved unit, so that it trips near that level.
+The cascode is 1 x 1 um, the boost 2 um, and the follower's source is capped at 12 units. The first
+inverter's PMOS XMP3 is 1 um and the release stack XMP12 and XMP13 is of 2 um devices, since with the
+widths of Rectifier v1 the lumped wiring moved the turn-on lag by about 1.5 ns. The comparator sets
+``stage_tracking_v1_logic`` (16 load units against 4 inputs, logic of Rectifier v1),
+``stage_tracking`` (20 against 5) and ``stage_tracking_four`` (16 against 4) hold these sizes. The
+patch ``study/rectifier_stage.patch`` draws the stage on the views of the state-armed comparator,
+with the sizes keys ``cascode``, ``follower``, ``clamp_units``, ``starve_units``, ``boost`` and
+``ax_clamp``, and ``study/rectifier_stage_rows.patch`` moves the devices on ``hx`` and ``hxb`` side
+by side to the left of both rows. ``signoff run signoff/rectifier.toml --only drc,lvs`` passed in the
+copy of each drawn set.
+
+On the schematic the sets ran with ``python3 -m ottsize.comparator_study stage_tracking
+stage_tracking_v1_logic stage_tracking_wired stage_tracking_v1_logic_wired -j 5`` and ``python3 -m
+ottsize.comparator_study stage_tracking_four stage_tracking_four_extracted_wiring
+stage_tracking_four_logic_wiring -j 5`` on 2026-12-24. The copy ``_wired`` has the lumped wiring of
+the earlier sets. The copy ``_extracted_wiring`` lumps on each comparator net the wiring that
+``python3 -m ottsize.wiring`` gives for the extracted netlist of ``stage_tracking_rows_four`` below,
+and ``_logic_wiring`` is that copy without the wiring of ``m``, ``hx``, ``hxb``, ``k`` and ``s``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - VCR
+     - PCE %
+     - Reverse charge %
+     - vcmp uA
+     - Opening current %
+     - Runs stopped
+   * - stage_tracking_v1_logic
+     - 0.876 at slow_85 2.5
+     - 86.1 at slow_85 2.5
+     - 5.53 at slow_0 3.0
+     - 30.2 at fast_0 3.3
+     - 83.3 at fast_0 3.3
+     - typ_0 2.5
+   * - stage_tracking
+     - 0.875 at slow_85 2.5
+     - 85.7 at slow_85 2.5
+     - 7.97 at slow_0 2.5
+     - 31.2 at fast_0 3.3
+     - 85.3 at fast_0 3.3
+     - typ_0 3.0, slow_0 3.3, fast_0 2.5
+   * - stage_tracking_four
+     - 0.875 at slow_85 2.5
+     - 85.8 at slow_85 2.5
+     - 8.08 at slow_0 2.5
+     - 31.5 at fast_0 3.3
+     - 85.8 at fast_0 3.3
+     - typ_0 2.5, fast_0 2.5
+   * - stage_tracking_v1_logic_wired
+     - 0.866 at slow_85 2.5
+     - 82.9 at slow_85 2.5
+     - 11.7 at fast_85 2.5
+     - 38.8 at fast_0 3.3
+     - 50.4 at fast_0 3.3
+     - none
+   * - stage_tracking_wired
+     - 0.872 at slow_85 2.5
+     - 82.9 at fast_85 2.5
+     - 12.8 at fast_85 2.5
+     - 40.5 at fast_85 3.3
+     - 58.4 at fast_0 3.3
+     - typ_0 3.3
+   * - stage_tracking_four_extracted_wiring
+     - 0.843 at slow_85 2.5
+     - 68.5 at fast_85 2.5
+     - 37.1 at fast_85 2.5
+     - 49.1 at fast_85 3.3
+     - 0.5 at fast_85 3.3
+     - typ_0 3.3
+   * - stage_tracking_four_logic_wiring
+     - 0.867 at slow_85 2.5
+     - 82.1 at slow_85 2.5
+     - 6.94 at slow_85 2.5
+     - 46.2 at fast_0 3.3
+     - 0
+     - typ_0 2.5, fast_0 2.5
+
+Every set closes each switch once per cycle at every point that finished. The stopped runs failed
+their operating point at the start of the probe and then held the solver at tiny steps. The deck of
+``stage_tracking`` at typ_0 and 3.0 V finished in two copies run by hand, one with ``gmin=1e-12``
+(4.58 % reverse charge) and one with ``cshunt=1e-16`` (4.53 %), but the bench keeps its options,
+since a change of the solver options needs the comparisons of the Run-time budget.
+
+The drawn sets ran on their extracted netlists with ``python3 -m ottsize.study --sets
+study/rectifier_stage_sets.toml -j 3`` on 2026-12-24, at the 18 points of the steady bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - VCR
+     - PCE %
+     - Reverse charge %
+     - vcmp uA
+     - one_conduction
+   * - stage_tracking_drawn
+     - 0.829 at slow_85 2.5
+     - 68.7 at slow_85 2.5
+     - 34.8 at slow_85 3.0
+     - 51.1 at fast_85 3.3
+     - 1
+   * - stage_tracking_rows
+     - 0.838 at slow_85 2.5
+     - 71.9 at slow_85 2.5
+     - 31.2 at slow_0 3.0
+     - 50.9 at fast_0 3.3
+     - 1
+   * - stage_tracking_rows_four
+     - 0.836 at slow_85 2.5
+     - 71.1 at slow_85 2.5
+     - 32.5 at slow_0 2.5
+     - 49.0 at fast_0 3.3
+     - 1
+
+The wiring of each comparator net of XC1, from ``python3 -m ottsize.wiring`` on the extracted netlist
+of each set at slow_85 and 2.5 V, is in fF. The row of Rectifier v1 comes from the same command on
+the extracted netlist of commit 78d4949, where its comparator has no ``m``, ``hxb`` or ``k``. The
+drivers still sit in the comparator, so the gate wiring did not fall below the 66 fF of Rectifier
+v1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - m
+     - hx
+     - hxb
+     - k
+     - out
+     - o1
+     - o2
+     - gate
+     - arm
+     - armb
+     - nr
+     - nh
+   * - Rectifier v1
+     - none
+     - 9.6
+     - none
+     - none
+     - 22.3
+     - 8.5
+     - 13.4
+     - 66.1
+     - 13.1
+     - 5.9
+     - 40.0
+     - 27.9
+   * - stage_tracking_drawn
+     - 17.2
+     - 28.4
+     - 17.7
+     - 16.8
+     - 19.4
+     - 19.8
+     - 20.7
+     - 73.0
+     - 22.9
+     - 16.5
+     - 59.8
+     - 51.3
+   * - stage_tracking_rows
+     - 17.2
+     - 20.0
+     - 12.7
+     - 15.5
+     - 21.4
+     - 17.3
+     - 18.6
+     - 73.0
+     - 23.2
+     - 17.6
+     - 59.9
+     - 49.8
+   * - stage_tracking_rows_four
+     - 8.8
+     - 19.3
+     - 12.6
+     - 15.4
+     - 21.3
+     - 17.3
+     - 18.5
+     - 71.4
+     - 23.1
+     - 17.6
+     - 41.8
+     - 46.7
+
+The lumped copy ``stage_tracking_four_extracted_wiring`` is the second simulation of the extracted
+runs of ``stage_tracking_rows_four``. Its ``vcmp`` current lies within 2.5 uA of the extracted
+figure at 16 of its 17 finished points and 6.2 uA below it at fast_0 and 3.3 V. Its reverse charge
+lies in the same range, 1.6 to 37.1 % against 1.1 to 32.5 %, but differs by up to a factor of three
+at single points, so it ranks causes and does not stand in for the extracted netlist. Without
+the wiring of the stage's own nets the reverse charge falls to 2.2 to 6.9 %, so the wiring of ``m``,
+``hx``, ``hxb`` and ``k`` makes most of the difference between the netlists, and the wiring of the
+logic and the gate alone still leaves 6.6 to 6.9 % at slow_85.
+
+``python3 -m ottsize.delay`` splits the turn-off path of XC1 in one steady run. Each part runs from
+the edge before it, from the terminal's rise through 0 V to ``hx`` leaving its least value by 0.1 V,
+to ``hxb`` falling through half of ``vcmp``, to ``o2`` rising through it and to the gate falling
+through it. The swing of ``hx`` runs from its least value to its value when ``hxb`` passes half of
+``vcmp``. It ran on the netlist of ``stage_tracking_four`` that the comparator study wrote and on
+the extracted netlist of ``stage_tracking_rows_four``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point and netlist
+     - Input stage ns
+     - Gain stage ns
+     - Logic ns
+     - Driver ns
+     - Gate after zero ns
+     - hx swing V
+     - Reverse charge %
+   * - slow_85 2.5, schematic
+     - -2.85
+     - 2.30
+     - 0.64
+     - 0.34
+     - 0.44
+     - 0.65
+     - 3.23
+   * - slow_85 2.5, extracted
+     - -2.83
+     - 5.15
+     - 1.91
+     - 0.63
+     - 4.87
+     - 0.84
+     - 31.3
+   * - fast_85 3.3, schematic
+     - -2.07
+     - 1.03
+     - 0.29
+     - 0.20
+     - -0.55
+     - 0.37
+     - 1.36
+   * - fast_85 3.3, extracted
+     - -1.66
+     - 3.58
+     - 0.83
+     - 0.35
+     - 3.09
+     - 0.84
+     - 20.8
+
+The two netlists open 4.4 ns apart at slow_85 and 2.5 V and 3.6 ns apart at fast_85 and 3.3 V,
+against the 1 ns of rule 5. The gain stage takes most of it. ``hx`` does not stay within a few hundred
+millivolts of the trip: it rises 0.37 to 0.65 V on the schematic and 0.84 V on the extracted netlist
+from its least value before ``hxb`` has fallen half way, on the load current less the input current, through 19 fF of wiring and the gates of the hx
+inverter. ``hxb`` then falls on the difference between XMN26's current and one starved unit through
+13 fF of wiring. The split's measures are checked on ``tests/cases/delay_edges.sp``, whose edges
+were set by hand, in ``tests/test_delay.py``.
+
+``python3 -m ottsize.supply`` gives the ``vcmp`` current of the same runs in the plan's six lines, in
+uA. ``gain stage rest`` holds the starved unit and the boost, and ``input above the trip`` the
+follower's source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - slow_85 2.5, schematic
+     - slow_85 2.5, extracted
+     - fast_85 3.3, schematic
+     - fast_85 3.3, extracted
+   * - bias
+     - 1.37
+     - 1.34
+     - 2.10
+     - 2.06
+   * - static comparator
+     - 3.77
+     - 4.74
+     - 4.89
+     - 6.08
+   * - input above the trip
+     - 0.26
+     - 1.18
+     - 0.00
+     - 0.31
+   * - gain stage rest
+     - 0.75
+     - 1.63
+     - 3.02
+     - 4.23
+   * - inverters and logic
+     - 5.89
+     - 12.83
+     - 11.25
+     - 21.81
+   * - drivers and gate charge
+     - 5.19
+     - 8.27
+     - 8.60
+     - 12.93
+   * - sum
+     - 17.25
+     - 29.99
+     - 29.86
+     - 47.42
+
+On the extracted netlist the logic line nearly doubles, with 9.0 uA in the arm latch and 5.0 uA in the
+second inverter at fast_85 and 3.3 V, and the drivers' line grows with the 71 fF of gate wiring. The
+boost draws 4.1 uA there, which flows while ``hx`` falls through the trip of its inverter at the
+start of each conduction.
+
+Steady runs of about fifty variants at four to six row points, most with lumped wiring and the last
+with the extracted wiring of the first two floorplans, were made with a script outside the
+repository. They chose the sizes above and did not close the gap. With the extracted wiring, an NMOS
+of 1 um from ``hxb`` to ``vss`` gated by ``out``, as positive feedback on the edge, raised the reverse
+charge by 0.8 to 11 points. A deeper threshold of 26 load units against 5 inputs moved it by -12 to
++12 points, and 32 units left ``hx`` above 1.0 V at slow_85 and 2.5 V, so that the timer opened the
+switch. A hx inverter four times as strong, against four starved units, moved it by -9 to +6
+points.
+
+Three drawn size sets of the stage leave the two netlists more than 1 ns apart, so item 4 of the
+turn-off stage's plan applies and the adaptive correction of rule 5 would be built next. It is not
+built, and on this stage it could not close the gap alone. On the extracted netlist at slow_85 and
+2.5 V the gate falls 7.7 ns after ``hx`` leaves its least value, so a threshold that opens the switch
+at the zero crossing must be passed 7.7 ns before it. A copy of the split's deck, run by hand with
+two more measures, put the terminal there at -0.201 V, its least value in that conduction. Such a
+threshold lies below the -111 mV that the terminal reaches at fast_0 and 2.5 V, which finding 18
+forbids. The delay itself must therefore fall first. With only the extracted wiring of the logic,
+the references and the gate lumped on the schematic, the stage still leaves 6.9 % at slow_85 and
+2.5 V, so a tighter floorplan of ``m``, ``hx``, ``hxb`` and ``k`` is needed and is not enough alone.
+Rectifier v1 stays the block.

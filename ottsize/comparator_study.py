@@ -22,7 +22,8 @@ KEYS = {
     "state": ("name", "about", "topology", "load", "load_finger", "pair_unit", "input", "turn_on", "timer_length",
               "timer_cap"),
     "stage": ("name", "about", "topology", "load", "pair_unit", "input", "cascode", "clamp", "follower", "starve",
-              "boost", "inverter_p", "inverter_n", "turn_on", "timer_length", "timer_cap"),
+              "boost", "inverter_p", "inverter_n", "first_inverter_p", "release_width", "turn_on", "timer_length",
+              "timer_cap"),
 }
 # the bias nodes that a cascode of the stage topology may take as its gate
 CASCODE_GATES = ("nh", "nr")
@@ -143,19 +144,20 @@ def references(unit):
     ]
 
 
-def state_logic(entry):
+def state_logic(entry, first_inverter_p=0.3, release=1.0):
     """Keeper, release, arm clear, first inverter, open hold, driver, timer and arm latch that the state
-    and stage kinds share."""
+    and stage kinds share. The state kind keeps the widths of Rectifier v1 for the first inverter's
+    PMOS and the release stack, and the stage kind names its own."""
     cap = entry["timer_cap"]
     return [
         "XMP9 out o1 vcmp vcmp sg13_hv_pmos w=0.3u l=1u ng=1",
         "XMN21 out hxb w1 vss sg13_hv_nmos w=0.3u l=1u ng=1",
         "XMN30 w1 o1 vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
-        "XMP12 u hxb vcmp vcmp sg13_hv_pmos w=1u l=0.45u ng=1",
-        "XMP13 out arm u vcmp sg13_hv_pmos w=1u l=0.45u ng=1",
+        f"XMP12 u hxb vcmp vcmp sg13_hv_pmos w={width(release)} l=0.45u ng=1",
+        f"XMP13 out arm u vcmp sg13_hv_pmos w={width(release)} l=0.45u ng=1",
         "XMN20 arm hxb v1 vss sg13_hv_nmos w=1u l=0.45u ng=1",
         "XMN22 v1 gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
-        "XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.3u l=0.45u ng=1",
+        f"XMP3 o1 out vcmp vcmp sg13_hv_pmos w={width(first_inverter_p)} l=0.45u ng=1",
         "XMN3 o1 out vss vss sg13_hv_nmos w=1u l=0.45u ng=1",
         "XMN28 o1 in vss vss sg13_hv_nmos w=0.3u l=1u ng=1",
         *DRIVER,
@@ -211,7 +213,7 @@ def stage_comparator(entry):
         f"XMN7 ax nh in vss sg13_hv_nmos w={width(entry['turn_on'])} l=1u ng=1",
         "XMN9 out arm ax vss sg13_hv_nmos w=1u l=0.45u ng=1",
         "XMN42 ax armb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1",
-        *state_logic(entry),
+        *state_logic(entry, entry["first_inverter_p"], entry["release_width"]),
         ".ends",
     ]
     return "\n".join(lines)

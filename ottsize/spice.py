@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import shutil
@@ -95,3 +96,13 @@ def run(deck, cells, limits, corner_name, vdd, folder, timeout=1800):
     netlist = Path(cells).read_text() if cells is not None else ""
     text = "\n".join([header(corner(limits, corner_name), vdd), netlist, body])
     return figures(batch(folder, "run.sp", text, timeout))
+
+
+def point_arguments(prog, description):
+    """Command line of a tool that makes one steady run of a netlist at one corner and input."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("cells")
+    parser.add_argument("corner")
+    parser.add_argument("vdd", type=float)
+    parser.add_argument("folder")
+    return parser

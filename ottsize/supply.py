@@ -1,4 +1,3 @@
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -9,11 +8,14 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/rectifier.limits.toml"
 STEADY = ROOT / "benches/steady.sp"
 
-# the plan's four lines of the vcmp current
+# The plan's six lines of the vcmp current. Rectifier v1 has no follower source and no gain stage,
+# so its two lines for them stay at zero.
 LINES = {
     "bias": ["bias"],
     "static comparator": ["reference", "load"],
-    "inverters and logic": ["inverter1", "inverter2", "timer", "latch"],
+    "input above the trip": ["clamp"],
+    "gain stage rest": ["starve", "boost"],
+    "inverters and logic": ["inverter1", "inverter2", "release", "timer", "latch"],
     "drivers and gate charge": ["driver"],
 }
 
@@ -38,15 +40,17 @@ def branch(block, gate, other):
         return "bias"
     gate, other = local(gate), local(other)
     if gate == "pb":
-        return "load" if other == "out" else "reference"
+        return {"out": "load", "hx": "load", "k": "clamp", "s": "starve"}.get(other, "reference")
     if gate == "out":
         return "inverter1"
+    if gate == "hxb":
+        return "release"
     if gate == "o1":
         return "inverter2"
     if gate == "o2":
         return "timer" if other == "d" else "driver"
     if gate in ("arm", "armb"):
-        return "latch"
+        return "boost" if other == "s" else "latch"
     return None
 
 
@@ -202,11 +206,8 @@ def measure(cells, corner, vdd, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ottsize.supply")
-    parser.add_argument("cells")
-    parser.add_argument("corner")
-    parser.add_argument("vdd", type=float)
-    parser.add_argument("folder")
+    parser = spice.point_arguments("python3 -m ottsize.supply",
+                                   "The vcmp current of one steady run in the plan's six lines.")
     args = parser.parse_args(argv)
     try:
         figures, branches, lines = measure(args.cells, args.corner, args.vdd, args.folder)

@@ -115,3 +115,18 @@ def test_wired_set_adds_its_capacitors_inside_the_comparator():
     body = text[text.index(".subckt rect_cmp"):text.index(".ends", text.index(".subckt rect_cmp"))]
     assert "Cwire_hx hx vss 5f" in body
     assert "Cwire_gate gate vss 30f" in body
+
+
+def test_stage_set_without_a_release_width_fails(tmp_path):
+    with pytest.raises(StudyError, match="has no release_width"):
+        load_sets(one_set(tmp_path, "stage_tracking", "release_width = 2.0\n", ""))
+
+
+def test_stage_logic_takes_the_set_widths_and_state_keeps_those_of_v1():
+    sets = {entry["name"]: entry for entry in load_sets()}
+    stage = netlist(sets["stage_tracking"])
+    assert "XMP3 o1 out vcmp vcmp sg13_hv_pmos w=1u l=0.45u" in stage
+    assert "XMP13 out arm u vcmp sg13_hv_pmos w=2u l=0.45u" in stage
+    state = netlist(sets["state_narrow_turn_on"])
+    assert "XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.3u l=0.45u" in state
+    assert "XMP13 out arm u vcmp sg13_hv_pmos w=1u l=0.45u" in state

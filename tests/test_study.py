@@ -141,8 +141,9 @@ def test_points_of_the_configuration():
     assert study.points() == {name: 18 for name in study.REPORTED}
 
 
-def test_v2_sets_apply_to_the_patched_copy(tmp_path):
-    entries = study.load_sets(study.ROOT / "study/rectifier_v2_sets.toml")
+@pytest.mark.parametrize("sets", ["rectifier_v2_sets.toml", "rectifier_stage_sets.toml"])
+def test_v2_sets_apply_to_the_patched_copy(tmp_path, sets):
+    entries = study.load_sets(study.ROOT / "study" / sets)
     copies = {}
     for entry in entries:
         assert study.patches(entry)[0] == "study/rectifier_v2.patch"
@@ -154,6 +155,7 @@ def test_v2_sets_apply_to_the_patched_copy(tmp_path):
         folder = copies[key]
         text = (folder / study.SIZES).read_text()
         assert "keeper_p" in text and "keeper_p" not in SIZES
+        assert ("follower" in text) == ("study/rectifier_stage.patch" in key)
         path = tmp_path / f"{entry['name']}.toml"
         path.write_text(study.changed(text, entry["changes"]))
         check = subprocess.run([sys.executable, "-c", f"from ottsize import sizes; sizes.load({str(path)!r})"],

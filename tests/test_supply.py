@@ -41,6 +41,29 @@ X5 vcmp__label4xt5 vss__label3xt1 xb_s3 vcmp__label4xt1 sg13_hv_pmos w=0.3u l=10
     assert supply.probes(flat, meters)[0] == ("i(v.xdut.vsupply0)", "bias")
 
 
+# the turn-off stage of Rectifier v2, with XMP41, XMP44 and XMP12 drawn with source and drain swapped
+def test_stage_branches_are_classified():
+    flat = """.subckt rectifier ac1 ac2 vrec vcmp vss
+X1 xc1_hx__a_1t2 pb__a_1 vcmp__label4xt1 vcmp__label4xt1 sg13_hv_pmos w=14u l=1u
+X2 xc1_k pb__a_1 vcmp__label4xt2 vcmp__label4xt1 sg13_hv_pmos w=8.4u l=1u
+X3 vcmp__label4xt3 pb__a_1 xc1_s vcmp__label4xt1 sg13_hv_pmos w=0.7u l=1u
+X4 vcmp__label4xt4 xc1_armb__a_3 xc1_s vcmp__label4xt1 sg13_hv_pmos w=2u l=0.45u
+X5 vcmp__label4xt5 xc1_hxb__a_2 xc1_rp vcmp__label4xt1 sg13_hv_pmos w=2u l=0.45u
+X6 xc1_arm xc1_armb__a_3 vcmp__label4xt6 vcmp__label4xt1 sg13_hv_pmos w=0.3u l=2u
+X7 xc1_hxb xc1_hx__a_1t2 xc1_s vcmp__label4xt1 sg13_hv_pmos w=1u l=0.45u
+.ends
+"""
+    _text, meters = supply.metered(flat)
+    assert [name for _subckt, _meter, name in meters] == ["load", "clamp", "starve", "boost", "release", "latch"]
+    branches = {"load": 3.0, "clamp": 1.0, "starve": 0.5, "boost": 0.25, "release": 2.0, "latch": 1.0}
+    probes = [(f"i({name})", name) for name in branches]
+    figures = {f"supply{k}": 1e-6 * value for k, value in enumerate(branches.values())} | {"ibias_ua": 7.75}
+    _branches, lines = supply.split(figures, probes)
+    assert lines["input above the trip"] == pytest.approx(1.0)
+    assert lines["gain stage rest"] == pytest.approx(0.75)
+    assert lines["inverters and logic"] == pytest.approx(3.0)
+
+
 def test_unknown_branch_fails():
     with pytest.raises(supply.SupplyError, match="no branch"):
         supply.metered(SMALL.replace("XMP5 gate o2", "XMP5 gate stray"))
