@@ -1588,7 +1588,12 @@ of 1 um from ``hxb`` to ``vss`` gated by ``out``, as positive feedback on the ed
 charge by 0.8 to 11 points. A deeper threshold of 26 load units against 5 inputs moved it by -12 to
 +12 points, and 32 units left ``hx`` above 1.0 V at slow_85 and 2.5 V, so that the timer opened the
 switch. A hx inverter four times as strong, against four starved units, moved it by -9 to +6
-points.
+points. Three times the load, input, follower source and starved units, with the 1 x 1 um cascode,
+left ``hx`` no lower than 0.98 V at typ_85 and 3.0 V, because the cascode limits the current that
+pulls ``hx`` down, and the timer opened the switch. With the cascode at 3 x 1 um and the follower at
+6 x 1 um as well, the reverse charge fell to 2.1 % at typ_85 and 3.0 V and 6.2 % at slow_85 and
+2.5 V, but stayed at 14.7 % at fast_85 and 3.3 V and 24.9 % at typ_0 and 2.5 V, with 35 to 56 uA
+from ``vcmp``.
 
 Three drawn size sets of the stage leave the two netlists more than 1 ns apart, so item 4 of the
 turn-off stage's plan applies and the adaptive correction of rule 5 would be built next. It is not

@@ -43,7 +43,7 @@ The project needs Python 3.11, ngspice, xschem, Magic, Netgen, KLayout, the IHP 
 | `python3 -m ottsize.turn_off` | the delay of the turn-off stage alone on `tests/cases/turn_off_stage.sp` at typ_85 against C x dV / I, exit 1 when they differ by more than a factor of 1.5 |
 | `python3 -m ottsize.margins SET VALUES` | the worst point and the margin of each row of the set `schematic` or `layout` from signoff's `spec/values.csv`, against the limits of `signoff/rectifier.toml` and the rows of `signoff/pending` |
 | `python3 -m ottsize.supply CELLS CORNER VDD FOLDER` | one steady run with a meter in the `vcmp` branch of every PMOS, printing the `vcmp` current in the plan's six lines |
-| `python3 -m ottsize.delay CELLS CORNER VDD FOLDER` | one steady run with the turn-off path of comparator XC1 written out, printing its split into input stage, gain stage, logic and driver, the gate's fall after the terminal's zero crossing and the swing of `hx` |
+| `python3 -m ottsize.delay CELLS CORNER VDD FOLDER` | one steady run of a block with a Rectifier v2 comparator, with the turn-off path of comparator XC1 written out, printing its split into input stage, gain stage, logic and driver, the gate's fall after the terminal's zero crossing and the swing of `hx` |
 | `python3 -m ottsize.wiring NETLIST` | the wiring capacitance of each comparator net of an RC-extracted netlist, with the net that takes the largest share of it |
 | `bin/ottsize size --step hand` | sizing step 1: device runs at every corner, the hand equations at every row point, the switch widths, the two sizing faults and the passive start-up, written to `build/size/hand/rectifier.sizes.toml` and `build/size/hand/report.md` |
 | `make hand` | the same, written to `design/rectifier.hand.sizes.toml` and `doc/sizing_step1.md` |
