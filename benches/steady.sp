@@ -192,6 +192,9 @@ meas tran current_cmp avg i(vmcmp) from=$&start to=$&finish
 * are interpolated between samples, and a sample without an event sits at never with a divisor of 1,
 * since a division by zero is an ngspice error.
 let never = 1
+* A window whose transient failed leaves arm_next undefined, and the loops over the terminal's rises
+* would never end, so each takes at most this many steps, far more than the rises of the window.
+let most_steps = 100
 let last = length(time) - 2
 let time_before = time[0,$&last]
 let time_after = time[1,$&last+1]
@@ -237,11 +240,16 @@ foreach side 1 2
   * crossing paired with each rise
   let pair = 0*time_before + never
   let arm_at = vecmin(arm_time)
+  let steps = 0
   while arm_at < finish
     let arm_next = vecmin(arm_time + never*(arm_time le arm_at))
     let crossing = vecmin(fall_time + never*(fall_time le arm_at))
     let pair = pair + (crossing - never)*((rise_time ge arm_at) and (rise_time lt arm_next))
     let arm_at = arm_next
+    let steps = steps + 1
+    if steps >= most_steps
+      break
+    end
   end
 
   * latest rise after its crossing
@@ -269,11 +277,16 @@ foreach side 1 2
   * share of the half-cycle peak
   let share = 0*time_before
   let arm_at = 0
+  let steps = 0
   while arm_at < finish
     let arm_next = vecmin(arm_time + never*(arm_time le arm_at))
     let peak = vecmax(((time ge arm_at) and (time lt arm_next))*flow)
     let share = share + ((open_time ge arm_at) and (open_time lt arm_next))*open_flow/(peak + (peak le 0))
     let arm_at = arm_next
+    let steps = steps + 1
+    if steps >= most_steps
+      break
+    end
   end
 
   * largest share in the window

@@ -1348,11 +1348,13 @@ and ``_logic_wiring`` is that copy without the wiring of ``m``, ``hx``, ``hxb``,
      - 0
      - typ_0 2.5, fast_0 2.5
 
-Every set closes each switch once per cycle at every point that finished. The stopped runs failed
-their operating point at the start of the probe and then held the solver at tiny steps. The deck of
-``stage_tracking`` at typ_0 and 3.0 V finished in two copies run by hand, one with ``gmin=1e-12``
-(4.58 % reverse charge) and one with ``cshunt=1e-16`` (4.53 %), but the bench keeps its options,
-since a change of the solver options needs the comparisons of the Run-time budget.
+Every set closes each switch once per cycle at every point that finished. In each stopped run the
+window's transient found no operating point after the probe had run, and the steady bench's loops
+over the terminal's rises then never ended. Those loops are now bounded (Run-time budget, section
+Blocks that do not rectify), and the same ten runs end in 5 to 15 s with the failure, so no figure
+of theirs is in the table. Copies of the deck with ``cshunt=1e-16`` or ``gmin=1e-12``, run by hand,
+found the operating point in four and two of eight such runs, so neither option alone serves, and
+the bench keeps its options.
 
 The drawn sets ran on their extracted netlists with ``python3 -m ottsize.study --sets
 study/rectifier_stage_sets.toml -j 3`` on 2026-12-24, at the 18 points of the steady bench.

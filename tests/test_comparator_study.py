@@ -130,3 +130,32 @@ def test_stage_logic_takes_the_set_widths_and_state_keeps_those_of_v1():
     state = netlist(sets["state_narrow_turn_on"])
     assert "XMP3 o1 out vcmp vcmp sg13_hv_pmos w=0.3u l=0.45u" in state
     assert "XMP13 out arm u vcmp sg13_hv_pmos w=1u l=0.45u" in state
+
+
+# The window's transient of the comparator set stage_tracking finds no operating point at fast_0 and
+# 2.5 V. The steady bench must still end, and it does so with ngspice's errors, since every figure
+# of the window is then undefined. The miss stands in signoff/pending as
+# ottsize:miss:stage_window_start.
+@pytest.fixture(scope="module")
+def stage_window(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stage_window")
+    entry = next(entry for entry in load_sets() if entry["name"] == "stage_tracking")
+    cells = folder / "rectifier.spice"
+    cells.write_text(netlist(entry))
+    try:
+        return comparator_study.spice.run(comparator_study.STEADY, cells, comparator_study.LIMITS, "fast_0", 2.5,
+                                          folder / "run", 120), None
+    except comparator_study.spice.SpiceError as problem:
+        return {}, str(problem)
+
+
+def test_steady_bench_ends_when_its_window_fails(stage_window):
+    _figures, problem = stage_window
+    assert problem is None or "ran past" not in problem
+
+
+@pytest.mark.xfail(strict=False, reason="the window's transient finds no operating point for stage_tracking at fast_0 2.5 V")
+def test_window_of_the_stage_finds_its_operating_point(stage_window):
+    figures, problem = stage_window
+    assert problem is None
+    assert figures["turn_ons"] == 1

@@ -178,6 +178,8 @@ Both faulted copies of the sizes file ran both benches at every row point, 18 po
 
 The tail copy's run at slow_0 and 3.0 V, which stopped with "timestep too small" in the faults check of commit ab872d3, prints every figure, and in the faults check of every whole run of commits d7345cb and c263dae above the tail entry is caught by the reverse-charge row at all 18 points. Its startup runs run to the 20 us limit and took 145 to 171 s each, four at a time beside the two-core run. The same copies at commit d7345cb, with its startup deck at 0.75 ns, also printed every figure of every run.
 
+A window whose own transient fails is a different case. Ten schematic runs of the Rectifier v2 turn-off stage in the Design review, section Drawn turn-off stage, found no operating point for the window's transient after a probe that had run, nine of them with "trouble with node p1". The steady bench then went on with undefined vectors, and its two loops over the terminal's rises never ended, so each run held its core until the study's 300 s limit. Those loops now take at most 100 steps. The same ten runs then ended in 5 to 15 s with ngspice's errors, which fail the run, and `stage_tracking` at typ_85 and 3.0 V printed the same figures as before the change. `tests/test_comparator_study.py` holds the run at fast_0 and 2.5 V to its end within 120 s. Its missing operating point stands in `signoff/pending` as a listed miss.
+
 ## Step study
 
 The reverse charge is the figure most sensitive to the time step, because it integrates a short reverse pulse. The steady deck of commit ab872d3 ran on the extracted Rectifier v1 at typ_85 and 3.0 V with its maximum step changed, and at three of the steps also at slow_85 and 2.5 V and fast_0 and 2.5 V, eleven runs eight at a time.
