@@ -259,8 +259,8 @@ of the turn-off stage. The runs named here are those of the section Drawn turn-o
      - high
      - The drawn stage rests without current in its gain stage and measures its split and its six
        lines on both netlists. Its gain stage takes 5.15 ns at slow_85 and 2.5 V on the extracted
-       netlist, so the 3 ns is missed, and the positive feedback on ``hxb`` that was tried on the
-       schematic with lumped wiring did not shorten it.
+       netlist, so the 3 ns is missed. Neither of the two forms of positive feedback that were tried
+       on the schematic with the extracted wiring lumped on it shortened it.
      - ``python3 -m ottsize.delay`` and ``python3 -m ottsize.supply`` with
        ``tests/test_delay.py`` and ``tests/test_supply.py``. The reverse charge and ``vcmp``
        current stand in ``signoff/pending`` under ``ottsize:rule:turn_off_both_netlists``.
@@ -1587,7 +1587,9 @@ Steady runs of about fifty variants at four to six row points, most with lumped 
 with the extracted wiring of the first two floorplans, were made with a script outside the
 repository. They chose the sizes above and did not close the gap. With the extracted wiring, an NMOS
 of 1 um from ``hxb`` to ``vss`` gated by ``out``, as positive feedback on the edge, raised the reverse
-charge by 0.8 to 11 points. A deeper threshold of 26 load units against 5 inputs moved it by -12 to
+charge by 0.8 to 11 points. A PMOS from ``vcmp`` to ``hx`` gated by ``hxb``, as positive feedback
+on ``hx``, raised it by up to 21 points at 0.5 x 1 um and reached 81.7 % at slow_85 and 2.5 V at
+1 x 0.45 um. A deeper threshold of 26 load units against 5 inputs moved it by -12 to
 +12 points, and 32 units left ``hx`` above 1.0 V at slow_85 and 2.5 V, so that the timer opened the
 switch. A hx inverter four times as strong, against four starved units, moved it by -9 to +6
 points. Three times the load, input, follower source and starved units, with the 1 x 1 um cascode,
@@ -1595,7 +1597,10 @@ left ``hx`` no lower than 0.98 V at typ_85 and 3.0 V, because the cascode limits
 pulls ``hx`` down, and the timer opened the switch. With the cascode at 3 x 1 um and the follower at
 6 x 1 um as well, the reverse charge fell to 2.1 % at typ_85 and 3.0 V and 6.2 % at slow_85 and
 2.5 V, but stayed at 14.7 % at fast_85 and 3.3 V and 24.9 % at typ_0 and 2.5 V, with 35 to 56 uA
-from ``vcmp``.
+from ``vcmp``. At typ_0 and 2.5 V nearly all of that reverse charge came in every third half cycle,
+where a switch stayed closed for about 6 ns with its terminal above ``vss`` and up to 4.6 mA flowing
+back, while the other half cycles lost about 0.5 mA for under 1 ns. That pattern points at a
+conduction that the comparator did not arm, rather than at the delay of an armed one.
 
 Three drawn size sets of the stage leave the two netlists more than 1 ns apart, so item 4 of the
 turn-off stage's plan applies and the adaptive correction of rule 5 would be built next. It is not
