@@ -1524,9 +1524,9 @@ the extracted netlist of ``stage_tracking_rows_four``.
 
 The two netlists open 4.4 ns apart at slow_85 and 2.5 V and 3.6 ns apart at fast_85 and 3.3 V,
 against the 1 ns of rule 5. The gain stage takes most of it. ``hx`` does not stay within a few hundred
-millivolts of the trip: it rises 0.37 to 0.65 V on the schematic and 0.84 V on the extracted netlist
-from its least value before ``hxb`` has fallen half way, on the load current less the input current, through 19 fF of wiring and the gates of the hx
-inverter. ``hxb`` then falls on the difference between XMN26's current and one starved unit through
+millivolts of the trip. It rises 0.37 to 0.65 V on the schematic and 0.84 V on the extracted netlist
+from its least value before ``hxb`` has fallen half way, on the load current less the input current,
+through 19 fF of wiring and the gates of the hx inverter. ``hxb`` then falls on the difference between XMN26's current and one starved unit through
 13 fF of wiring. The split's measures are checked on ``tests/cases/delay_edges.sp``, whose edges
 were set by hand, in ``tests/test_delay.py``.
 
@@ -1602,9 +1602,9 @@ where a switch stayed closed for about 6 ns with its terminal above ``vss`` and 
 back, while the other half cycles lost about 0.5 mA for under 1 ns. That pattern points at a
 conduction that the comparator did not arm, rather than at the delay of an armed one.
 
-Three drawn size sets of the stage leave the two netlists more than 1 ns apart, so item 4 of the
-turn-off stage's plan applies and the adaptive correction of rule 5 would be built next. It is not
-built, and on this stage it could not close the gap alone. On the extracted netlist at slow_85 and
+Three drawn size sets of the stage leave the two netlists more than 1 ns apart, so the fallback of
+rule 5, the adaptive turn-off correction, would be built next. It is not built, and on this stage it
+could not close the gap alone. On the extracted netlist at slow_85 and
 2.5 V the gate falls 7.7 ns after ``hx`` leaves its least value, so a threshold that opens the switch
 at the zero crossing must be passed 7.7 ns before it. A copy of the split's deck, run by hand with
 two more measures, put the terminal there at -0.201 V, its least value in that conduction. Such a
